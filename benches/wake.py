@@ -1,0 +1,58 @@
+"""Figures of the wake bench, from the waveforms that its deck writes."""
+
+import os
+import sys
+from pathlib import Path
+
+from measure import MeasureError, crossings, first, frequency, load, mean, value_at
+
+LO_TARGET_MHZ = 854.3
+COLUMNS = ("time", "enable", "ready", "mark", "comp_clk", "code3", "code2", "code1", "code0", "lo", "power")
+
+
+def figures(wave, vdd):
+    """Ready time, LO error, code, the 101 detection and listen power of one run."""
+    time, half = wave["time"], vdd / 2
+    t_enable = first(crossings(time, wave["enable"], half), 0.0, "enable edge")
+    t_ready = first(crossings(time, wave["ready"], half), t_enable, "ready edge")
+    if wave["ready"][time >= t_ready].min() < half:
+        raise MeasureError("ready fell after it rose")
+
+    listen_start, listen_stop = t_ready + 0.1e-6, time[-1]
+    lo_mhz = frequency(time, wave["lo"], listen_start, listen_stop) / 1e6
+
+    code = sum(int(value_at(time, wave[f"code{bit}"], time[-1]) > half) << bit for bit in range(4))
+
+    # each comparison is registered half a comparator period later, and mark is read 0.1 us after that
+    comparisons = crossings(time, wave["comp_clk"], half)
+    comparisons = comparisons[comparisons > t_ready][:4]
+    if len(comparisons) < 4:
+        raise MeasureError(f"{len(comparisons)} comparisons after ready, four are needed")
+    marks = [int(value_at(time, wave["mark"], edge + 0.6e-6) > half) for edge in comparisons]
+    quiet = (time >= t_ready) & (time < comparisons[1] + 0.45e-6)
+    detected = int(marks == [0, 1, 0, 1] and wave["mark"][quiet].max() < half)
+
+    return {
+        "t_ready_us": (t_ready - t_enable) * 1e6,
+        "lo_mhz": lo_mhz,
+        "lo_error_mhz": abs(lo_mhz - LO_TARGET_MHZ),
+        "code": code,
+        "marks": int("".join(map(str, marks)), 2),
+        "detected_101": detected,
+        "listen_power_mw": mean(time, wave["power"], listen_start, listen_stop) * 1e3,
+    }
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    for name, value in figures(load(folder / "wake.txt", COLUMNS), vdd).items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (MeasureError, OSError, KeyError, ValueError) as error:
+        print(f"wake figures: {error}", file=sys.stderr)
+        sys.exit(1)
