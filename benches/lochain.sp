@@ -25,6 +25,8 @@ xcontroller ref_clk rst_n lo_div4 0 vdd vdd 0 vdd 0 vdd vdd 0
 cready ready 0 50f
 
 .option method=trap reltol=1e-4
+* the bridges would cut trtol to 1, which halved the mean step of the lo chain run
+.option xtrtol=7
 
 .control
 save v(enable) v(ready) v(code3) v(code2) v(code1) v(code0) v(lo_p) v(lo_n) v(lo_div4) v(supply)

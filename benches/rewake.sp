@@ -28,7 +28,7 @@ xload_bias vdd_bias 0 0 rppd w=0.5e-6 l=11.5e-6 m=1 b=0
 xload_dig vdd_dig 0 0 rppd w=0.5e-6 l=29e-6 m=1 b=0
 cready ready 0 50f
 
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 xtrtol=7
 
 .control
 save v(enable) v(ready) v(rst_n) v(vdd_dig) v(supply)

@@ -12,7 +12,7 @@ renable 0 enable 1k
 rrf 0 rf_in 50
 
 xdut vdd 0 rf_in ref_clk enable vdd vdd 0 vdd 0 vdd vdd 0
-+ THRESHOLD_PINS ready mark code3 code2 code1 code0 talwake
++ 0 0 vdd 0 ready mark code3 code2 code1 code0 talwake
 cready ready 0 50f
 cmark mark 0 50f
 

@@ -19,14 +19,17 @@ venvelope envelope 0 pwl(0 0 {t_pattern} 0 {t_pattern + 5n} {rf_emf} {t_pattern 
 brf rf_source 0 v = v(envelope) * sin(6.283185307 * 868.3e6 * time)
 rrf rf_source rf_in 50
 
-* receiver, target 214 and the strapped threshold code
+* receiver, target 214 and the strapped threshold code 0010
+* the latch node is forced high at the start, the state that a missing reset would pass on as a mark
 xdut vdd 0 rf_in ref_clk enable vdd vdd 0 vdd 0 vdd vdd 0
-+ THRESHOLD_PINS ready mark code3 code2 code1 code0 talwake
++ 0 0 vdd 0 ready mark code3 code2 code1 code0 talwake
 cready ready 0 50f
 cmark mark 0 50f
 
 .option method=trap reltol=1e-4
-.ic LATCH_IC
+* the bridges would cut trtol to 1, which halved the mean step of the lo chain run
+.option xtrtol=7
+.ic v(xdut.decision)={vdd} v(xdut.xdetector.hold_n)=0
 
 .control
 save v(enable) v(ready) v(mark) v(xdut.comp_clk) v(code3) v(code2) v(code1) v(code0)

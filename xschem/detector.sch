@@ -1,0 +1,257 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {iopin.sym} -400 0 0 0 {name=p1 lab=vdd_det}
+C {iopin.sym} -400 30 0 0 {name=p2 lab=vss}
+C {ipin.sym} -400 60 0 0 {name=p3 lab=in_p}
+C {ipin.sym} -400 90 0 0 {name=p4 lab=in_n}
+C {ipin.sym} -400 120 0 0 {name=p5 lab=vbn}
+C {ipin.sym} -400 150 0 0 {name=p6 lab=threshold3}
+C {ipin.sym} -400 180 0 0 {name=p7 lab=threshold2}
+C {ipin.sym} -400 210 0 0 {name=p8 lab=threshold1}
+C {ipin.sym} -400 240 0 0 {name=p9 lab=threshold0}
+C {ipin.sym} -400 270 0 0 {name=p10 lab=comp_clk}
+C {ipin.sym} -400 300 0 0 {name=p11 lab=rst_n}
+C {opin.sym} -400 330 0 0 {name=p12 lab=decision}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1 w=40u l=0.5u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {wide, weak inversion} -60 60 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=vdd_det}
+C {lab_pin.sym} -20 0 0 0 {name=l2 lab=in_p}
+C {lab_pin.sym} 20 30 0 1 {name=l3 lab=peak}
+C {lab_pin.sym} 20 0 0 1 {name=l4 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 0 0 0 {name=M2 w=40u l=0.5u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {matches m1} 240 60 0 0 0.2 0.2 {}
+C {lab_pin.sym} 320 -30 0 1 {name=l5 lab=vdd_det}
+C {lab_pin.sym} 280 0 0 0 {name=l6 lab=in_n}
+C {lab_pin.sym} 320 30 0 1 {name=l7 lab=peak}
+C {lab_pin.sym} 320 0 0 1 {name=l8 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 0 0 0 {name=M3 w=80u l=0.5u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {replica, m1 and m2 in one device} 540 60 0 0 0.2 0.2 {}
+C {lab_pin.sym} 620 -30 0 1 {name=l9 lab=vdd_det}
+C {lab_pin.sym} 580 0 0 0 {name=l10 lab=common}
+C {lab_pin.sym} 620 30 0 1 {name=l11 lab=quiet}
+C {lab_pin.sym} 620 0 0 1 {name=l12 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 0 0 0 {name=M4 w=2u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {one unit, the dac adds to it} 840 60 0 0 0.2 0.2 {}
+C {lab_pin.sym} 920 -30 0 1 {name=l13 lab=peak}
+C {lab_pin.sym} 880 0 0 0 {name=l14 lab=vbn}
+C {lab_pin.sym} 920 30 0 1 {name=l15 lab=vss}
+C {lab_pin.sym} 920 0 0 1 {name=l16 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=M5 w=2u l=1u ng=1 m=6 model=sg13_lv_nmos spiceprefix=X}
+T {six units, twice the strapped detector current} 1140 60 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1220 -30 0 1 {name=l17 lab=quiet}
+C {lab_pin.sym} 1180 0 0 0 {name=l18 lab=vbn}
+C {lab_pin.sym} 1220 30 0 1 {name=l19 lab=vss}
+C {lab_pin.sym} 1220 0 0 1 {name=l20 lab=vss}
+C {sg13g2_pr/rhigh.sym} 1500 0 0 0 {name=R1 w=0.5e-6 l=73.5e-6 m=1 model=rhigh body=vss spiceprefix=X b=0}
+T {200 kohm, light load on the ifamp} 1440 60 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1500 -30 0 1 {name=l21 lab=in_p}
+C {lab_pin.sym} 1500 30 0 1 {name=l22 lab=common}
+C {sg13g2_pr/rhigh.sym} 0 300 0 0 {name=R2 w=0.5e-6 l=73.5e-6 m=1 model=rhigh body=vss spiceprefix=X b=0}
+T {matches r1} -60 360 0 0 0.2 0.2 {}
+C {lab_pin.sym} 0 270 0 1 {name=l23 lab=in_n}
+C {lab_pin.sym} 0 330 0 1 {name=l24 lab=common}
+C {sg13g2_pr/cap_cmim.sym} 300 300 0 0 {name=C1 w=40e-6 l=40e-6 m=1 model=cap_cmim spiceprefix=X}
+T {2.4 pf, removes the 28 mhz ripple} 240 360 0 0 0.2 0.2 {}
+C {lab_pin.sym} 300 270 0 1 {name=l25 lab=common}
+C {lab_pin.sym} 300 330 0 1 {name=l26 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 600 300 0 0 {name=C2 w=14e-6 l=14e-6 m=1 model=cap_cmim spiceprefix=X}
+T {0.3 pf, holds the peak over an if cycle} 540 360 0 0 0.2 0.2 {}
+C {lab_pin.sym} 600 270 0 1 {name=l27 lab=peak}
+C {lab_pin.sym} 600 330 0 1 {name=l28 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 900 300 0 0 {name=C3 w=14e-6 l=14e-6 m=1 model=cap_cmim spiceprefix=X}
+T {matches c2} 840 360 0 0 0.2 0.2 {}
+C {lab_pin.sym} 900 270 0 1 {name=l29 lab=quiet}
+C {lab_pin.sym} 900 330 0 1 {name=l30 lab=vss}
+C {sg13g2_pr/rhigh.sym} 1200 300 0 0 {name=R3 w=0.5e-6 l=29e-6 m=1 model=rhigh body=vss spiceprefix=X b=0}
+T {80 kohm with c4 sets 2 mhz} 1140 360 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1200 270 0 1 {name=l31 lab=peak}
+C {lab_pin.sym} 1200 330 0 1 {name=l32 lab=detected}
+C {sg13g2_pr/rhigh.sym} 1500 300 0 0 {name=R4 w=0.5e-6 l=29e-6 m=1 model=rhigh body=vss spiceprefix=X b=0}
+T {matches r3} 1440 360 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1500 270 0 1 {name=l33 lab=quiet}
+C {lab_pin.sym} 1500 330 0 1 {name=l34 lab=reference}
+C {sg13g2_pr/cap_cmim.sym} 0 600 0 0 {name=C4 w=26e-6 l=26e-6 m=1 model=cap_cmim spiceprefix=X}
+T {1 pf, also absorbs kickback} -60 660 0 0 0.2 0.2 {}
+C {lab_pin.sym} 0 570 0 1 {name=l35 lab=detected}
+C {lab_pin.sym} 0 630 0 1 {name=l36 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 300 600 0 0 {name=C5 w=26e-6 l=26e-6 m=1 model=cap_cmim spiceprefix=X}
+T {matches c4} 240 660 0 0 0.2 0.2 {}
+C {lab_pin.sym} 300 570 0 1 {name=l37 lab=reference}
+C {lab_pin.sym} 300 630 0 1 {name=l38 lab=vss}
+C {sg13g2_pr/rhigh.sym} 600 600 0 0 {name=R5 w=0.5e-6 l=312.5e-6 m=1 model=rhigh body=vss spiceprefix=X b=0}
+T {850 kohm, fixed part of the offset} 540 660 0 0 0.2 0.2 {}
+C {lab_pin.sym} 600 570 0 1 {name=l39 lab=vdd_det}
+C {lab_pin.sym} 600 630 0 1 {name=l40 lab=reference}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 600 0 0 {name=M6 w=2u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {bit 0, one unit} 840 660 0 0 0.2 0.2 {}
+C {lab_pin.sym} 920 570 0 1 {name=l41 lab=dac0}
+C {lab_pin.sym} 880 600 0 0 {name=l42 lab=vbn}
+C {lab_pin.sym} 920 630 0 1 {name=l43 lab=vss}
+C {lab_pin.sym} 920 600 0 1 {name=l44 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 600 0 0 {name=M7 w=2u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {switch, drop of a few mv} 1140 660 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1220 570 0 1 {name=l45 lab=peak}
+C {lab_pin.sym} 1180 600 0 0 {name=l46 lab=threshold0}
+C {lab_pin.sym} 1220 630 0 1 {name=l47 lab=dac0}
+C {lab_pin.sym} 1220 600 0 1 {name=l48 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 600 0 0 {name=M8 w=2u l=1u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
+T {bit 1, two units} 1440 660 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1520 570 0 1 {name=l49 lab=dac1}
+C {lab_pin.sym} 1480 600 0 0 {name=l50 lab=vbn}
+C {lab_pin.sym} 1520 630 0 1 {name=l51 lab=vss}
+C {lab_pin.sym} 1520 600 0 1 {name=l52 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 900 0 0 {name=M9 w=2u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {switch} -60 960 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 870 0 1 {name=l53 lab=peak}
+C {lab_pin.sym} -20 900 0 0 {name=l54 lab=threshold1}
+C {lab_pin.sym} 20 930 0 1 {name=l55 lab=dac1}
+C {lab_pin.sym} 20 900 0 1 {name=l56 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 900 0 0 {name=M10 w=2u l=1u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
+T {bit 2, four units} 240 960 0 0 0.2 0.2 {}
+C {lab_pin.sym} 320 870 0 1 {name=l57 lab=dac2}
+C {lab_pin.sym} 280 900 0 0 {name=l58 lab=vbn}
+C {lab_pin.sym} 320 930 0 1 {name=l59 lab=vss}
+C {lab_pin.sym} 320 900 0 1 {name=l60 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 900 0 0 {name=M11 w=2u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {switch} 540 960 0 0 0.2 0.2 {}
+C {lab_pin.sym} 620 870 0 1 {name=l61 lab=peak}
+C {lab_pin.sym} 580 900 0 0 {name=l62 lab=threshold2}
+C {lab_pin.sym} 620 930 0 1 {name=l63 lab=dac2}
+C {lab_pin.sym} 620 900 0 1 {name=l64 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 900 0 0 {name=M12 w=2u l=1u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
+T {bit 3, eight units} 840 960 0 0 0.2 0.2 {}
+C {lab_pin.sym} 920 870 0 1 {name=l65 lab=dac3}
+C {lab_pin.sym} 880 900 0 0 {name=l66 lab=vbn}
+C {lab_pin.sym} 920 930 0 1 {name=l67 lab=vss}
+C {lab_pin.sym} 920 900 0 1 {name=l68 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 900 0 0 {name=M13 w=4u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {switch, carries 80 ua} 1140 960 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1220 870 0 1 {name=l69 lab=peak}
+C {lab_pin.sym} 1180 900 0 0 {name=l70 lab=threshold3}
+C {lab_pin.sym} 1220 930 0 1 {name=l71 lab=dac3}
+C {lab_pin.sym} 1220 900 0 1 {name=l72 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 900 0 0 {name=M14 w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {clock inverter} 1440 960 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1520 930 0 1 {name=l73 lab=clock_n}
+C {lab_pin.sym} 1480 900 0 0 {name=l74 lab=comp_clk}
+C {lab_pin.sym} 1520 870 0 1 {name=l75 lab=vdd_det}
+C {lab_pin.sym} 1520 900 0 1 {name=l76 lab=vdd_det}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1200 0 0 {name=M15 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {clock inverter} -60 1260 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 1170 0 1 {name=l77 lab=clock_n}
+C {lab_pin.sym} -20 1200 0 0 {name=l78 lab=comp_clk}
+C {lab_pin.sym} 20 1230 0 1 {name=l79 lab=vss}
+C {lab_pin.sym} 20 1200 0 1 {name=l80 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 1200 0 0 {name=M16 w=4u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {tail switch} 240 1260 0 0 0.2 0.2 {}
+C {lab_pin.sym} 320 1230 0 1 {name=l81 lab=tail}
+C {lab_pin.sym} 280 1200 0 0 {name=l82 lab=clock_n}
+C {lab_pin.sym} 320 1170 0 1 {name=l83 lab=vdd_det}
+C {lab_pin.sym} 320 1200 0 1 {name=l84 lab=vdd_det}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 1200 0 0 {name=M17 w=8u l=0.5u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {input pair, area for untrimmed offset} 540 1260 0 0 0.2 0.2 {}
+C {lab_pin.sym} 620 1230 0 1 {name=l85 lab=side_n}
+C {lab_pin.sym} 580 1200 0 0 {name=l86 lab=detected}
+C {lab_pin.sym} 620 1170 0 1 {name=l87 lab=tail}
+C {lab_pin.sym} 620 1200 0 1 {name=l88 lab=vdd_det}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 1200 0 0 {name=M18 w=8u l=0.5u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {matches m17} 840 1260 0 0 0.2 0.2 {}
+C {lab_pin.sym} 920 1230 0 1 {name=l89 lab=side_p}
+C {lab_pin.sym} 880 1200 0 0 {name=l90 lab=reference}
+C {lab_pin.sym} 920 1170 0 1 {name=l91 lab=tail}
+C {lab_pin.sym} 920 1200 0 1 {name=l92 lab=vdd_det}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1200 0 0 {name=M19 w=2u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {cross-coupled pmos} 1140 1260 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1220 1230 0 1 {name=l93 lab=reset_out}
+C {lab_pin.sym} 1180 1200 0 0 {name=l94 lab=set_out}
+C {lab_pin.sym} 1220 1170 0 1 {name=l95 lab=side_n}
+C {lab_pin.sym} 1220 1200 0 1 {name=l96 lab=vdd_det}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 1200 0 0 {name=M20 w=2u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {cross-coupled pmos} 1440 1260 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1520 1230 0 1 {name=l97 lab=set_out}
+C {lab_pin.sym} 1480 1200 0 0 {name=l98 lab=reset_out}
+C {lab_pin.sym} 1520 1170 0 1 {name=l99 lab=side_p}
+C {lab_pin.sym} 1520 1200 0 1 {name=l100 lab=vdd_det}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1500 0 0 {name=M21 w=1u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {cross-coupled nmos} -60 1560 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 1470 0 1 {name=l101 lab=reset_out}
+C {lab_pin.sym} -20 1500 0 0 {name=l102 lab=set_out}
+C {lab_pin.sym} 20 1530 0 1 {name=l103 lab=vss}
+C {lab_pin.sym} 20 1500 0 1 {name=l104 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 1500 0 0 {name=M22 w=1u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {cross-coupled nmos} 240 1560 0 0 0.2 0.2 {}
+C {lab_pin.sym} 320 1470 0 1 {name=l105 lab=set_out}
+C {lab_pin.sym} 280 1500 0 0 {name=l106 lab=reset_out}
+C {lab_pin.sym} 320 1530 0 1 {name=l107 lab=vss}
+C {lab_pin.sym} 320 1500 0 1 {name=l108 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 1500 0 0 {name=M23 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {precharge low} 540 1560 0 0 0.2 0.2 {}
+C {lab_pin.sym} 620 1470 0 1 {name=l109 lab=reset_out}
+C {lab_pin.sym} 580 1500 0 0 {name=l110 lab=clock_n}
+C {lab_pin.sym} 620 1530 0 1 {name=l111 lab=vss}
+C {lab_pin.sym} 620 1500 0 1 {name=l112 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 1500 0 0 {name=M24 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {precharge low} 840 1560 0 0 0.2 0.2 {}
+C {lab_pin.sym} 920 1470 0 1 {name=l113 lab=set_out}
+C {lab_pin.sym} 880 1500 0 0 {name=l114 lab=clock_n}
+C {lab_pin.sym} 920 1530 0 1 {name=l115 lab=vss}
+C {lab_pin.sym} 920 1500 0 1 {name=l116 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1500 0 0 {name=M25 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {clears the internal node} 1140 1560 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1220 1470 0 1 {name=l117 lab=side_n}
+C {lab_pin.sym} 1180 1500 0 0 {name=l118 lab=clock_n}
+C {lab_pin.sym} 1220 1530 0 1 {name=l119 lab=vss}
+C {lab_pin.sym} 1220 1500 0 1 {name=l120 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 1500 0 0 {name=M26 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {clears the internal node} 1440 1560 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1520 1470 0 1 {name=l121 lab=side_p}
+C {lab_pin.sym} 1480 1500 0 0 {name=l122 lab=clock_n}
+C {lab_pin.sym} 1520 1530 0 1 {name=l123 lab=vss}
+C {lab_pin.sym} 1520 1500 0 1 {name=l124 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1800 0 0 {name=M27 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {weak against m32} -60 1860 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 1830 0 1 {name=l125 lab=decision}
+C {lab_pin.sym} -20 1800 0 0 {name=l126 lab=hold_n}
+C {lab_pin.sym} 20 1770 0 1 {name=l127 lab=vdd_det}
+C {lab_pin.sym} 20 1800 0 1 {name=l128 lab=vdd_det}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 1800 0 0 {name=M28 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {latch} 240 1860 0 0 0.2 0.2 {}
+C {lab_pin.sym} 320 1770 0 1 {name=l129 lab=decision}
+C {lab_pin.sym} 280 1800 0 0 {name=l130 lab=hold_n}
+C {lab_pin.sym} 320 1830 0 1 {name=l131 lab=vss}
+C {lab_pin.sym} 320 1800 0 1 {name=l132 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 1800 0 0 {name=M29 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {weak against m31} 540 1860 0 0 0.2 0.2 {}
+C {lab_pin.sym} 620 1830 0 1 {name=l133 lab=hold_n}
+C {lab_pin.sym} 580 1800 0 0 {name=l134 lab=decision}
+C {lab_pin.sym} 620 1770 0 1 {name=l135 lab=vdd_det}
+C {lab_pin.sym} 620 1800 0 1 {name=l136 lab=vdd_det}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 1800 0 0 {name=M30 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {latch} 840 1860 0 0 0.2 0.2 {}
+C {lab_pin.sym} 920 1770 0 1 {name=l137 lab=hold_n}
+C {lab_pin.sym} 880 1800 0 0 {name=l138 lab=decision}
+C {lab_pin.sym} 920 1830 0 1 {name=l139 lab=vss}
+C {lab_pin.sym} 920 1800 0 1 {name=l140 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1800 0 0 {name=M31 w=2u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {set, overrides m29} 1140 1860 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1220 1770 0 1 {name=l141 lab=hold_n}
+C {lab_pin.sym} 1180 1800 0 0 {name=l142 lab=set_out}
+C {lab_pin.sym} 1220 1830 0 1 {name=l143 lab=vss}
+C {lab_pin.sym} 1220 1800 0 1 {name=l144 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 1800 0 0 {name=M32 w=2u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {reset, overrides m27} 1440 1860 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1520 1770 0 1 {name=l145 lab=decision}
+C {lab_pin.sym} 1480 1800 0 0 {name=l146 lab=reset_out}
+C {lab_pin.sym} 1520 1830 0 1 {name=l147 lab=vss}
+C {lab_pin.sym} 1520 1800 0 1 {name=l148 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2100 0 0 {name=M33 w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {rst_n low clears the latch, overrides m30} -60 2160 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 2130 0 1 {name=l149 lab=hold_n}
+C {lab_pin.sym} -20 2100 0 0 {name=l150 lab=rst_n}
+C {lab_pin.sym} 20 2070 0 1 {name=l151 lab=vdd_det}
+C {lab_pin.sym} 20 2100 0 1 {name=l152 lab=vdd_det}
+T {the receiver is strapped to threshold code 0010 (detector tail 3 units against 6 in the replica)} -400 2460 0 0 0.3 0.3 {}
