@@ -11,14 +11,13 @@ rdiv supply_div vdd_div 0.5
 rmix supply_mix vdd_mix 0.5
 rbias supply_bias vdd_bias 0.5
 
-xbias vdd_bias 0 vbn vvar_bias bias
+xbias vdd_bias 0 vbn bias
 
 * the varactor well is held at vss, because above about 60 C the kit's well
 * diode gives a nan capacitance once the well is 0.2 v above the substrate
-rvar vvar 0 1m
 
 xcoil lo_p lo_n coil
-xvco vdd_vco 0 lo_p lo_n code3 code2 code1 code0 vbn vvar vco
+xvco vdd_vco 0 lo_p lo_n code3 code2 code1 code0 vbn vco
 xdivider vdd_div 0 lo_p lo_n vbn lo_div4 divider
 clo_div4 lo_div4 0 20f
 

@@ -1,4 +1,4 @@
-talwake bias: unit current, vvar, start-up from the header and from the zero state
+talwake bias: unit current, start-up from the header and from the zero state
 
 * supply and enable
 vsupply supply 0 {vdd}
@@ -8,7 +8,7 @@ renable enable_source enable 100
 xpower vdd 0 enable vdd_lna vdd_mix vdd_vco vdd_div vdd_if vdd_det vdd_bias_rail vdd_dig rst_n
 + 0 0 0 0 0 0 ready mark code3 code2 code1 code0 power
 vmeter vdd_bias_rail vdd_bias 0
-xbias vdd_bias 0 vbn vvar bias
+xbias vdd_bias 0 vbn bias
 
 * unit load and the gates of the other blocks' mirrors
 vunit unit_drain 0 0.6
@@ -17,7 +17,7 @@ xmirrors vdd vbn 0 0 sg13_lv_nmos w=2u l=1u ng=1 m=300
 
 * second cell, rail already up, started in the zero-current state
 rzero supply vdd_zero 0.5
-xzero vdd_zero 0 vbn_zero vvar_zero bias
+xzero vdd_zero 0 vbn_zero bias
 xzero_mirrors vdd vbn_zero 0 0 sg13_lv_nmos w=2u l=1u ng=1 m=300
 .ic v(vbn_zero)=0 v(xzero.pmos_gate)={vdd} v(xzero.degeneration)=0
 
@@ -25,22 +25,18 @@ xzero_mirrors vdd vbn_zero 0 0 sg13_lv_nmos w=2u l=1u ng=1 m=300
 
 .control
 set num_threads=1
-save v(vbn) v(vvar) v(vdd_bias) i(vunit) i(vmeter) v(vbn_zero)
+save v(vbn) v(vdd_bias) i(vunit) i(vmeter) v(vbn_zero)
 tran 0.2n 2u 0 1n
 let t_enable = 0.5005e-6
 
 meas tran vbn_v avg v(vbn) from=1.8u to=2u
-meas tran vvar_v avg v(vvar) from=1.8u to=2u
 meas tran unit_a avg i(vunit) from=1.8u to=2u
 meas tran total_a avg i(vmeter) from=1.8u to=2u
 meas tran rail_v avg v(vdd_bias) from=1.8u to=2u
 let i_unit_ua = -unit_a*1e6
 let i_total_ua = total_a*1e6
-let vvar_ratio = vvar_v/rail_v
 echo "vbn_v = $&vbn_v"
 echo "i_unit_ua = $&i_unit_ua"
-echo "vvar_v = $&vvar_v"
-echo "vvar_ratio = $&vvar_ratio"
 echo "i_total_ua = $&i_total_ua"
 
 * settle, last time outside 10% of final

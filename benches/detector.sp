@@ -5,7 +5,7 @@ vsupply supply 0 {vdd}
 vbias_supply bias_supply 0 {vdd}
 rsupply supply vdd_det 0.5
 rbias_supply bias_supply vdd_bias 0.5
-xbias vdd_bias 0 vbn vvar bias
+xbias vdd_bias 0 vbn bias
 
 * ifamp stand-in: 14 mhz bursts at 1 mb/s through 2 kohm a side
 * envelope volts are differential peak volts

@@ -11,8 +11,8 @@ renable enable_source enable 1k
 
 xpower vdd 0 enable vdd_lna vdd_mix vdd_vco vdd_div vdd_if vdd_det vdd_bias vdd_dig rst_n
 + ready_d mark_d code_d3 code_d2 code_d1 code_d0 ready mark code3 code2 code1 code0 power
-xbias vdd_bias 0 vbn vvar bias
-xvco vdd_vco 0 lo_p lo_n code3 code2 code1 code0 vbn vvar vco
+xbias vdd_bias 0 vbn bias
+xvco vdd_vco 0 lo_p lo_n code3 code2 code1 code0 vbn vco
 xcoil lo_p lo_n coil
 xdivider vdd_div 0 lo_p lo_n vbn lo_div4 divider
 xmixer vdd_mix 0 0 lo_p lo_n vbn if_p if_n mixer

@@ -9,7 +9,8 @@ vref_supply ref_vdd 0 {vdd}
 vref_source ref_source 0 pulse(0 {vdd} 10n 1n 1n 30.25n 62.5n)
 xref_buffer ref_clk ref_source ref_vdd 0 sg13g2_inv_1
 renable 0 enable 1k
-rrf 0 rf_in 50
+rrf 0 rf_coupled 50
+crf rf_coupled rf_in 100p
 
 xdut vdd 0 rf_in ref_clk enable vdd vdd 0 vdd 0 vdd vdd 0
 + 0 0 vdd 0 ready mark code3 code2 code1 code0 talwake

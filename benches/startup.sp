@@ -9,8 +9,8 @@ renable enable_source enable 1k
 * lo chain with its loads, at mid code
 xpower vdd 0 enable vdd_lna vdd_mix vdd_vco vdd_div vdd_if vdd_det vdd_bias vdd_dig rst_n
 + 0 0 vdd 0 0 0 ready mark code3 code2 code1 code0 power
-xbias vdd_bias 0 vbn vvar bias
-xvco vdd_vco 0 lo_p lo_n code3 code2 code1 code0 vbn vvar vco
+xbias vdd_bias 0 vbn bias
+xvco vdd_vco 0 lo_p lo_n code3 code2 code1 code0 vbn vco
 xcoil lo_p lo_n coil
 xdivider vdd_div 0 lo_p lo_n vbn lo_div4 divider
 xmixer vdd_mix 0 0 lo_p lo_n vbn if_p if_n mixer

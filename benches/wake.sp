@@ -2,7 +2,7 @@ talwake wake: enable, calibrate and receive a 101 pattern at -50 dBm
 .include ../spice/talwake.spice
 
 .param t_enable = 0.2u
-.param t_pattern = 6.6u
+.param t_pattern = 6.67u
 .param rf_emf = 2m
 
 * supply and reference
@@ -13,11 +13,12 @@ xref_buffer ref_clk ref_source vdd 0 sg13g2_inv_1
 venable enable_source 0 pwl(0 0 {t_enable} 0 {t_enable + 1n} {vdd})
 renable enable_source enable 1k
 
-* ook input from 50 ohm, bits of 1 us from t_pattern: mark, space, mark
+* ook input from 50 ohm through the board's coupling capacitor, bits of 1 us from t_pattern: mark, space, mark
 venvelope envelope 0 pwl(0 0 {t_pattern} 0 {t_pattern + 5n} {rf_emf} {t_pattern + 1u} {rf_emf}
 + {t_pattern + 1u + 5n} 0 {t_pattern + 2u} 0 {t_pattern + 2u + 5n} {rf_emf} {t_pattern + 3u} {rf_emf} {t_pattern + 3u + 5n} 0)
 brf rf_source 0 v = v(envelope) * sin(6.283185307 * 868.3e6 * time)
-rrf rf_source rf_in 50
+rrf rf_source rf_coupled 50
+crf rf_coupled rf_in 100p
 
 * receiver, target 214 and the strapped threshold code 0010
 * the latch node is forced high at the start, the state that a missing reset would pass on as a mark

@@ -7,7 +7,7 @@
 * power, reset and output clamps
 xpower vdd vss enable vdd_lna vdd_mix vdd_vco vdd_div vdd_if vdd_det vdd_bias vdd_dig rst_n
 + ready_d mark_d code_d3 code_d2 code_d1 code_d0 ready mark code3 code2 code1 code0 power
-xbias vdd_bias vss vbn vvar bias
+xbias vdd_bias vss vbn bias
 
 * receive chain
 xlna vdd_lna vss rf_in vbn lna_out lna
@@ -16,7 +16,7 @@ xifamp vdd_if vss if_p if_n vbn det_p det_n ifamp
 xdetector vdd_det vss det_p det_n vbn threshold3 threshold2 threshold1 threshold0 comp_clk rst_n decision detector
 
 * local oscillator
-xvco vdd_vco vss lo_p lo_n code3 code2 code1 code0 vbn vvar vco
+xvco vdd_vco vss lo_p lo_n code3 code2 code1 code0 vbn vco
 xcoil lo_p lo_n coil
 xdivider vdd_div vss lo_p lo_n vbn lo_div4 divider
 

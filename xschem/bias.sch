@@ -7,7 +7,6 @@ E {}
 C {iopin.sym} -400 0 0 0 {name=p1 lab=vdd_bias}
 C {iopin.sym} -400 30 0 0 {name=p2 lab=vss}
 C {opin.sym} -400 60 0 0 {name=p3 lab=vbn}
-C {opin.sym} -400 90 0 0 {name=p4 lab=vvar}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1 w=2u l=1u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
 T {four unit devices, 40 ua, so vbn is the unit gate voltage} -60 60 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=vbn}
@@ -54,18 +53,6 @@ C {lab_pin.sym} 320 270 0 1 {name=l27 lab=pmos_gate}
 C {lab_pin.sym} 280 300 0 0 {name=l28 lab=startup}
 C {lab_pin.sym} 320 330 0 1 {name=l29 lab=vbn}
 C {lab_pin.sym} 320 300 0 1 {name=l30 lab=vss}
-C {sg13g2_pr/rppd.sym} 600 300 0 0 {name=R2 w=0.5e-6 l=38e-6 m=1 model=rppd body=vss spiceprefix=X b=0}
-T {vvar divider, 20 kohm} 540 360 0 0 0.2 0.2 {}
-C {lab_pin.sym} 600 270 0 1 {name=l31 lab=vdd_bias}
-C {lab_pin.sym} 600 330 0 1 {name=l32 lab=vvar}
-C {sg13g2_pr/rppd.sym} 900 300 0 0 {name=R3 w=0.5e-6 l=38e-6 m=1 model=rppd body=vss spiceprefix=X b=0}
-T {matches r2} 840 360 0 0 0.2 0.2 {}
-C {lab_pin.sym} 900 270 0 1 {name=l33 lab=vvar}
-C {lab_pin.sym} 900 330 0 1 {name=l34 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1200 300 0 0 {name=C1 w=20e-6 l=20e-6 m=1 model=cap_cmim spiceprefix=X}
-T {0.6 pf, filters vvar} 1140 360 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1200 270 0 1 {name=l35 lab=vvar}
-C {lab_pin.sym} 1200 330 0 1 {name=l36 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 1500 300 0 0 {name=C2 w=20e-6 l=20e-6 m=1 model=cap_cmim spiceprefix=X}
 T {holds the pmos gate to the rail during start-up} 1440 360 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1500 270 0 1 {name=l37 lab=pmos_gate}

@@ -13,7 +13,6 @@ C {ipin.sym} 0 150 0 0 {name=p6 lab=code2}
 C {ipin.sym} 0 180 0 0 {name=p7 lab=code1}
 C {ipin.sym} 0 210 0 0 {name=p8 lab=code0}
 C {ipin.sym} 0 240 0 0 {name=p9 lab=vbn}
-C {ipin.sym} 0 270 0 0 {name=p10 lab=vvar}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 300 0 0 {name=MP1 l=0.13u w=40u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 330 0 1 {name=l1 lab=lo_p}
 C {lab_pin.sym} -20 300 0 0 {name=l2 lab=lo_n}
@@ -74,63 +73,64 @@ C {lab_pin.sym} 1600 530 0 1 {name=l34 lab=lo_n}
 T {fixed tank cap, trims code 0} 1650 540 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_svaricap.sym} 0 700 0 0 {name=CV0 model=sg13_hv_svaricap w=9.74u l=0.8u Nx=10 spiceprefix=X}
 C {lab_pin.sym} -40 700 0 0 {name=l35 lab=lo_p}
-C {lab_pin.sym} 0 670 0 1 {name=l36 lab=vvar}
+C {lab_pin.sym} 0 670 0 1 {name=l36 lab=vss}
 C {lab_pin.sym} 40 700 0 1 {name=l37 lab=lo_n}
 C {lab_pin.sym} 0 730 0 1 {name=l38 lab=vss}
 T {largest svaricap; labels follow the model pin order g1 w g2 bn, which differs from the symbol} 50 740 0 0 0.2 0.2 {}
+T {every varactor well is held at vss, because the kit model gives no valid capacitance above about 60 c once the well is raised} 0 1000 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_svaricap.sym} 320 700 0 0 {name=CV1 model=sg13_hv_svaricap w=9.74u l=0.8u Nx=10 spiceprefix=X}
 C {lab_pin.sym} 280 700 0 0 {name=l39 lab=lo_p}
-C {lab_pin.sym} 320 670 0 1 {name=l40 lab=vvar}
+C {lab_pin.sym} 320 670 0 1 {name=l40 lab=vss}
 C {lab_pin.sym} 360 700 0 1 {name=l41 lab=lo_n}
 C {lab_pin.sym} 320 730 0 1 {name=l42 lab=vss}
 C {sg13g2_pr/sg13_svaricap.sym} 640 700 0 0 {name=CV2 model=sg13_hv_svaricap w=9.74u l=0.8u Nx=10 spiceprefix=X}
 C {lab_pin.sym} 600 700 0 0 {name=l43 lab=lo_p}
-C {lab_pin.sym} 640 670 0 1 {name=l44 lab=vvar}
+C {lab_pin.sym} 640 670 0 1 {name=l44 lab=vss}
 C {lab_pin.sym} 680 700 0 1 {name=l45 lab=lo_n}
 C {lab_pin.sym} 640 730 0 1 {name=l46 lab=vss}
 C {sg13g2_pr/sg13_svaricap.sym} 960 700 0 0 {name=CV3 model=sg13_hv_svaricap w=9.74u l=0.8u Nx=10 spiceprefix=X}
 C {lab_pin.sym} 920 700 0 0 {name=l47 lab=lo_p}
-C {lab_pin.sym} 960 670 0 1 {name=l48 lab=vvar}
+C {lab_pin.sym} 960 670 0 1 {name=l48 lab=vss}
 C {lab_pin.sym} 1000 700 0 1 {name=l49 lab=lo_n}
 C {lab_pin.sym} 960 730 0 1 {name=l50 lab=vss}
 C {sg13g2_pr/sg13_svaricap.sym} 1280 700 0 0 {name=CV4 model=sg13_hv_svaricap w=9.74u l=0.8u Nx=10 spiceprefix=X}
 C {lab_pin.sym} 1240 700 0 0 {name=l51 lab=lo_p}
-C {lab_pin.sym} 1280 670 0 1 {name=l52 lab=vvar}
+C {lab_pin.sym} 1280 670 0 1 {name=l52 lab=vss}
 C {lab_pin.sym} 1320 700 0 1 {name=l53 lab=lo_n}
 C {lab_pin.sym} 1280 730 0 1 {name=l54 lab=vss}
 C {sg13g2_pr/sg13_svaricap.sym} 1600 700 0 0 {name=CV5 model=sg13_hv_svaricap w=9.74u l=0.8u Nx=10 spiceprefix=X}
 C {lab_pin.sym} 1560 700 0 0 {name=l55 lab=lo_p}
-C {lab_pin.sym} 1600 670 0 1 {name=l56 lab=vvar}
+C {lab_pin.sym} 1600 670 0 1 {name=l56 lab=vss}
 C {lab_pin.sym} 1640 700 0 1 {name=l57 lab=lo_n}
 C {lab_pin.sym} 1600 730 0 1 {name=l58 lab=vss}
 C {sg13g2_pr/sg13_svaricap.sym} 0 900 0 0 {name=CV6 model=sg13_hv_svaricap w=9.74u l=0.8u Nx=10 spiceprefix=X}
 C {lab_pin.sym} -40 900 0 0 {name=l59 lab=lo_p}
-C {lab_pin.sym} 0 870 0 1 {name=l60 lab=vvar}
+C {lab_pin.sym} 0 870 0 1 {name=l60 lab=vss}
 C {lab_pin.sym} 40 900 0 1 {name=l61 lab=lo_n}
 C {lab_pin.sym} 0 930 0 1 {name=l62 lab=vss}
 C {sg13g2_pr/sg13_svaricap.sym} 320 900 0 0 {name=CV7 model=sg13_hv_svaricap w=9.74u l=0.8u Nx=10 spiceprefix=X}
 C {lab_pin.sym} 280 900 0 0 {name=l63 lab=lo_p}
-C {lab_pin.sym} 320 870 0 1 {name=l64 lab=vvar}
+C {lab_pin.sym} 320 870 0 1 {name=l64 lab=vss}
 C {lab_pin.sym} 360 900 0 1 {name=l65 lab=lo_n}
 C {lab_pin.sym} 320 930 0 1 {name=l66 lab=vss}
 C {sg13g2_pr/sg13_svaricap.sym} 640 900 0 0 {name=CV8 model=sg13_hv_svaricap w=9.74u l=0.8u Nx=10 spiceprefix=X}
 C {lab_pin.sym} 600 900 0 0 {name=l67 lab=lo_p}
-C {lab_pin.sym} 640 870 0 1 {name=l68 lab=vvar}
+C {lab_pin.sym} 640 870 0 1 {name=l68 lab=vss}
 C {lab_pin.sym} 680 900 0 1 {name=l69 lab=lo_n}
 C {lab_pin.sym} 640 930 0 1 {name=l70 lab=vss}
 C {sg13g2_pr/sg13_svaricap.sym} 960 900 0 0 {name=CV9 model=sg13_hv_svaricap w=9.74u l=0.8u Nx=10 spiceprefix=X}
 C {lab_pin.sym} 920 900 0 0 {name=l71 lab=lo_p}
-C {lab_pin.sym} 960 870 0 1 {name=l72 lab=vvar}
+C {lab_pin.sym} 960 870 0 1 {name=l72 lab=vss}
 C {lab_pin.sym} 1000 900 0 1 {name=l73 lab=lo_n}
 C {lab_pin.sym} 960 930 0 1 {name=l74 lab=vss}
 C {sg13g2_pr/sg13_svaricap.sym} 1280 900 0 0 {name=CV10 model=sg13_hv_svaricap w=9.74u l=0.8u Nx=10 spiceprefix=X}
 C {lab_pin.sym} 1240 900 0 0 {name=l75 lab=lo_p}
-C {lab_pin.sym} 1280 870 0 1 {name=l76 lab=vvar}
+C {lab_pin.sym} 1280 870 0 1 {name=l76 lab=vss}
 C {lab_pin.sym} 1320 900 0 1 {name=l77 lab=lo_n}
 C {lab_pin.sym} 1280 930 0 1 {name=l78 lab=vss}
 C {sg13g2_pr/sg13_svaricap.sym} 1600 900 0 0 {name=CV11 model=sg13_hv_svaricap w=9.74u l=0.8u Nx=10 spiceprefix=X}
 C {lab_pin.sym} 1560 900 0 0 {name=l79 lab=lo_p}
-C {lab_pin.sym} 1600 870 0 1 {name=l80 lab=vvar}
+C {lab_pin.sym} 1600 870 0 1 {name=l80 lab=vss}
 C {lab_pin.sym} 1640 900 0 1 {name=l81 lab=lo_n}
 C {lab_pin.sym} 1600 930 0 1 {name=l82 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 0 1100 0 0 {name=CW1 model=cparasitic C=30f spiceprefix=X}

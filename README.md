@@ -14,7 +14,7 @@ The receiver downconverts the channel to a 14 MHz IF with the LO at 854.3 MHz. I
               ▲ code[3:0]                                   ▲ ref_clk, rst_n, target[7:0]
               └─────────────────────────────────────────────┘
  enable ──► power (headers, rail-good reset, output clamps) ──► vdd_lna ... vdd_dig, rst_n
- bias (constant-gm reference) ──► vbn, vvar ──► every block
+ bias (constant-gm reference) ──► vbn ──► every block
 ```
 
 | Cell | Source | Function |
