@@ -1,5 +1,9 @@
 """Waveform measurements shared by the bench scripts."""
 
+import os
+import sys
+from pathlib import Path
+
 import numpy as np
 
 
@@ -80,3 +84,15 @@ def settled(time, signal, start, final_from, tolerance=0.1):
     if outside[-1] + 1 >= len(time) or time[outside[-1] + 1] >= final_from:
         raise MeasureError("the signal had not settled before the final window")
     return time[outside[-1] + 1]
+
+
+def report(figures, file_name, columns):
+    """Print the figures of the table that the deck wrote in its run folder, or fail the run."""
+    try:
+        folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+        vdd = float(os.environ["SIGNOFF_VDD"])
+        for name, value in figures(load(folder / file_name, columns), vdd).items():
+            print(f"{name} = {value:.6g}")
+    except (MeasureError, OSError, KeyError, ValueError) as error:
+        print(f"{file_name}: {error}", file=sys.stderr)
+        sys.exit(1)

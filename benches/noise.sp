@@ -2,19 +2,21 @@ talwake receiver noise figure estimate
 * The receiver is a clocked circuit and ngspice has no periodic noise analysis,
 * so nf_db is an estimate: .noise with the mixer switches held at one phase,
 * referred to the input by conversion gains taken from a transient.
-.option method=gear reltol=1e-4
-.param flo=854.3meg frf=868.3meg fimg=841.3meg arf=63.2u
-.csparam flo={flo} frf={frf} fimg={fimg}
+.include ../spice/coil.spice
+.option method=trap reltol=1e-4
+.param frf=868.3meg fimg=841.3meg arf=63.2u
 
 vsup sup 0 {vdd}
 rlna sup vdd_lna 0.5
 rmix sup vdd_mix 0.5
 rif sup vdd_if 0.5
+rvco sup vdd_vco 0.5
+rdiv sup vdd_div 0.5
 rbias sup vdd_bias 0.5
 xbias vdd_bias 0 vbn bias
 
-* rf from 50 ohm, two tones at -80 dBm: signal and one near the image
-* (the image tone sits 1 MHz above 840.3 MHz so that its IF can be told apart)
+* rf from 50 ohm, two tones at -80 dBm: signal and one near the image,
+* moved to the measured lo in the control section
 vrf emf1 0 dc 0 ac 1 sin(0 {arf} {frf})
 vimg emf2 emf1 dc 0 sin(0 {arf} {fimg})
 rsrc emf2 rfb 50 noisy=0
@@ -35,13 +37,19 @@ vthreshold0 threshold0 0 0
 rclock comp_clk 0 100
 rreset rst_n 0 1k
 
-* bench lo in place of the tank: 0.3 V peak per side through half the tank's 537 ohm
-vlop lop 0 dc 0.6 sin(0.6 0.3 {flo})
-vlon lon 0 dc 0.6 sin(0.6 0.3 {flo} 0 0 180)
-rlop lop lo_p 270
-rlon lon lo_n 270
-xlop lo_p 0 cparasitic c=30f
-xlon lo_n 0 cparasitic c=30f
+* lo from the vco at code 0111, loaded by the divider
+xcoil lo_p lo_n coil
+xvco vdd_vco 0 lo_p lo_n code3 code2 code1 code0 vbn vco
+xdivider vdd_div 0 lo_p lo_n vbn lo_div4 divider
+vcode3 code3 0 0
+vcode2 code2 0 {vdd}
+vcode1 code1 0 {vdd}
+vcode0 code0 0 {vdd}
+
+* wire loads as in the top level
+xwire_lo_p lo_p 0 cparasitic c=30f
+xwire_lo_n lo_n 0 cparasitic c=30f
+xwire_div lo_div4 0 cparasitic c=10f
 
 * switch hold for .noise: the lo is ac coupled, so the gates are pulled
 * through 1 Gohm during the transient and through 10 ohm for .noise
@@ -53,38 +61,89 @@ rholdn holdn xmix.gate_n 1g noisy=0
 .control
 set num_threads=1
 
-* conversion gains from a transient, hann window over the last 1 us
-save v(out_p) v(out_n) v(if_p) v(if_n) v(xmix.gate_rf) v(rf_in)
-tran 25p 1.2u 0 25p
-let hann = 1 - cos(2*pi*(time - 0.2u)/1u)
-let vout = (v(out_p) - v(out_n)) * hann
-let vmix = (v(if_p) - v(if_n)) * hann
+* lo frequency after start-up, to place the tones
+save v(lo_p) v(lo_n)
+tran 25p 0.25u 0 25p
+let lo = v(lo_p) - v(lo_n)
+let lo_first = -1
+let lo_last = -1
+meas tran lo_first when lo=0 rise=1 td=0.18u
+meas tran lo_last when lo=0 rise=51 td=0.18u
+if lo_first < 0 or lo_last < 0
+  echo "lo_mhz = 0"
+  echo "the lo did not start, so there is no noise figure"
+  quit
+end
+let f_lo = 50 / (lo_last - lo_first)
+let f_sig = f_lo + 14e6
+let f_img = f_lo - 13e6
+set f_lo_value = $&f_lo
+set f_sig_value = $&f_sig
+set f_img_value = $&f_img
+
+* conversion gains from a second transient with the tones moved to the lo
+* (signal at lo + 14 MHz, image tone 1 MHz above the image)
+alterparam frf = $f_sig_value
+alterparam fimg = $f_img_value
+reset
+save v(out_p) v(out_n) v(if_p) v(if_n) v(xmix.gate_rf) v(rf_in) v(lo_p) v(lo_n)
+tran 25p 1.3u 0 25p
+
+* lo again over the window, for the IF
+let lo = v(lo_p) - v(lo_n)
+let window_first = -1
+let window_last = -1
+meas tran window_first when lo=0 rise=1 td=0.3u
+meas tran window_last when lo=0 rise=701 td=0.3u
+let flo = $f_lo_value
+if window_first > 0 and window_last > 0
+  let flo = 700 / (window_last - window_first)
+end
+let lo_mhz = flo / 1e6
+echo "lo_mhz = $&lo_mhz"
+let lo_amp_start = -1
+let lo_amp_end = -1
+meas tran lo_amp_start max lo from=0.3u to=0.35u
+meas tran lo_amp_end max lo from=1.25u to=1.3u
+echo "lo_amp_v = $&lo_amp_end"
+echo "lo_amp_start_v = $&lo_amp_start"
+
+* dft over the last 1 us, hann window at rf
+* The IF tones are only 1 MHz apart, and a 1 us hann window passes a tone 1 MHz
+* away at half amplitude, so the IF uses a plain 1 us window with nulls on every MHz.
+let frf = $f_sig_value
+let fimg = $f_img_value
+let f_if_sig = frf - flo
+let f_if_img = flo - fimg
+let hann = 1 - cos(2*pi*(time - 0.3u)/1u)
+let vout = v(out_p) - v(out_n)
+let vmix = v(if_p) - v(if_n)
 let vgate = v(xmix.gate_rf) * hann
 let vin = v(rf_in) * hann
-let oc = vout * cos(2*pi*(frf-flo)*time)
-let os = vout * sin(2*pi*(frf-flo)*time)
-let ic = vout * cos(2*pi*(flo-fimg)*time)
-let is = vout * sin(2*pi*(flo-fimg)*time)
-let mc = vmix * cos(2*pi*(frf-flo)*time)
-let ms = vmix * sin(2*pi*(frf-flo)*time)
+let oc = vout * cos(2*pi*f_if_sig*time)
+let os = vout * sin(2*pi*f_if_sig*time)
+let ic = vout * cos(2*pi*f_if_img*time)
+let is = vout * sin(2*pi*f_if_img*time)
+let mc = vmix * cos(2*pi*f_if_sig*time)
+let ms = vmix * sin(2*pi*f_if_sig*time)
 let gc = vgate * cos(2*pi*frf*time)
 let gs = vgate * sin(2*pi*frf*time)
 let hc = vgate * cos(2*pi*fimg*time)
 let hs = vgate * sin(2*pi*fimg*time)
 let rc = vin * cos(2*pi*frf*time)
 let rs = vin * sin(2*pi*frf*time)
-meas tran oc_i integ oc from=0.2u to=1.2u
-meas tran os_i integ os from=0.2u to=1.2u
-meas tran ic_i integ ic from=0.2u to=1.2u
-meas tran is_i integ is from=0.2u to=1.2u
-meas tran mc_i integ mc from=0.2u to=1.2u
-meas tran ms_i integ ms from=0.2u to=1.2u
-meas tran gc_i integ gc from=0.2u to=1.2u
-meas tran gs_i integ gs from=0.2u to=1.2u
-meas tran hc_i integ hc from=0.2u to=1.2u
-meas tran hs_i integ hs from=0.2u to=1.2u
-meas tran rc_i integ rc from=0.2u to=1.2u
-meas tran rs_i integ rs from=0.2u to=1.2u
+meas tran oc_i integ oc from=0.3u to=1.3u
+meas tran os_i integ os from=0.3u to=1.3u
+meas tran ic_i integ ic from=0.3u to=1.3u
+meas tran is_i integ is from=0.3u to=1.3u
+meas tran mc_i integ mc from=0.3u to=1.3u
+meas tran ms_i integ ms from=0.3u to=1.3u
+meas tran gc_i integ gc from=0.3u to=1.3u
+meas tran gs_i integ gs from=0.3u to=1.3u
+meas tran hc_i integ hc from=0.3u to=1.3u
+meas tran hs_i integ hs from=0.3u to=1.3u
+meas tran rc_i integ rc from=0.3u to=1.3u
+meas tran rs_i integ rs from=0.3u to=1.3u
 let out_sig = sqrt(oc_i^2 + os_i^2)
 let out_img = sqrt(ic_i^2 + is_i^2)
 let mix_sig = sqrt(mc_i^2 + ms_i^2)
@@ -103,6 +162,10 @@ echo "gain_gate_to_out_db = $&gain_gate_db"
 echo "image_to_signal_db = $&image_gain_db"
 set g_sig_value = $&g_sig
 set g_img_value = $&g_img
+let f_noise_sig = flo + 14e6
+let f_noise_img = flo - 14e6
+set f_noise_sig_value = $&f_noise_sig
+set f_noise_img_value = $&f_noise_img
 
 * switches held from here on; the save list is dropped because it would empty the .noise runs
 delete all
@@ -113,18 +176,18 @@ echo "gate_p_held_v = $&v(xmix.gate_p)"
 echo "gate_n_held_v = $&v(xmix.gate_n)"
 
 * source to gate transfer at the signal and the image
-ac lin 1 868.3meg 868.3meg
+ac lin 1 $f_noise_sig_value $f_noise_sig_value
 let h_sig = mag(v(xmix.gate_rf))
 set h_sig_value = $&h_sig
-ac lin 1 840.3meg 840.3meg
+ac lin 1 $f_noise_img_value $f_noise_img_value
 let h_img = mag(v(xmix.gate_rf))
 set h_img_value = $&h_img
 
 * noise of everything ahead of the transconductor gate, at rf
-noise v(xmix.gate_rf) vrf lin 1 868.3meg 868.3meg 1
+noise v(xmix.gate_rf) vrf lin 1 $f_noise_sig_value $f_noise_sig_value 1
 let n_gate_sig = onoise_spectrum^2
 set n_gate_sig_value = $&n_gate_sig
-noise v(xmix.gate_rf) vrf lin 1 840.3meg 840.3meg 1
+noise v(xmix.gate_rf) vrf lin 1 $f_noise_img_value $f_noise_img_value 1
 let n_gate_img = onoise_spectrum^2
 set n_gate_img_value = $&n_gate_img
 

@@ -1,10 +1,6 @@
 """Figures of the startup bench: enable to rails, bias and VCO amplitude within 10% of final."""
 
-import os
-import sys
-from pathlib import Path
-
-from measure import MeasureError, crossings, envelope, first, load, settled
+from measure import crossings, envelope, first, report, settled
 
 COLUMNS = ("time", "enable", "vbn", "vdd_vco", "lo")
 FINAL_WINDOW = 0.2e-6
@@ -28,16 +24,5 @@ def figures(wave, vdd):
     }
 
 
-def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    for name, value in figures(load(folder / "startup.txt", COLUMNS), vdd).items():
-        print(f"{name} = {value:.6g}")
-
-
 if __name__ == "__main__":
-    try:
-        main()
-    except (MeasureError, OSError, KeyError, ValueError) as error:
-        print(f"startup figures: {error}", file=sys.stderr)
-        sys.exit(1)
+    report(figures, "startup.txt", COLUMNS)

@@ -1,10 +1,6 @@
 """Figures of the wake bench, from the waveforms that its deck writes."""
 
-import os
-import sys
-from pathlib import Path
-
-from measure import MeasureError, crossings, first, frequency, load, mean, value_at
+from measure import MeasureError, crossings, first, frequency, mean, report, value_at
 
 LO_TARGET_MHZ = 854.3
 COLUMNS = ("time", "enable", "ready", "mark", "comp_clk", "code3", "code2", "code1", "code0", "lo", "power")
@@ -43,16 +39,5 @@ def figures(wave, vdd):
     }
 
 
-def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    for name, value in figures(load(folder / "wake.txt", COLUMNS), vdd).items():
-        print(f"{name} = {value:.6g}")
-
-
 if __name__ == "__main__":
-    try:
-        main()
-    except (MeasureError, OSError, KeyError, ValueError) as error:
-        print(f"wake figures: {error}", file=sys.stderr)
-        sys.exit(1)
+    report(figures, "wake.txt", COLUMNS)

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture was reviewed before design work by reviewers who had only the requirements and the plan, and who worked concrete cases through it by hand. A second reading of the plan and the specification later added five cases. The table keeps each fault, how the design answers it, and the bench or test that covers it. The status is that of the design at the commit that holds this file.
+Before design work the architecture was checked against concrete cases worked by hand, with headroom, range, start-up and run time at the worst corner. A later reading of the architecture and the specification added five cases, the last five rows below. Each fault is kept with the failing case, its severity, the fix, and the bench or test that covers it. The status is that of the design at the commit that holds this file.
 
 .. list-table::
    :header-rows: 1
