@@ -10,10 +10,12 @@ The two IF tones are 1 MHz apart, and the 1 us Hann window used before passes a 
 
 | Corner | lo_mhz | lo_amp_v | gain_mixer_db | gain_conv_db | nf_db |
 |---|---|---|---|---|---|
-| tt | | | | | |
-| slow_cold | | | | | |
-| fast_hot | | | | | |
+| tt | 853.08 | 0.83 | 11.42 | 69.42 | 9.65 |
+| slow_cold | 854.77 | 0.51 | 11.83 | 68.77 | 9.38 |
+| fast_hot | 852.83 | 1.01 | 10.33 | 63.41 | 11.70 |
 
-Because vbn now also drives the VCO and divider tails, its noise at 14 MHz is filtered by their gate capacitance, and `held_back_fraction` rose from 0.018 to 0.043 at tt. That figure is only a diagnostic, since the noise it leaves out is not part of nf_db.
+With the bench LO and the Hann IF window, nf_db was 10.08, 10.74 and 11.88 dB. Both changes moved the gains, and their parts were not separated.
 
-A corner takes about 6 minutes of CPU, against 2 minutes with the bench LO. The VCO and divider roughly double the cost of a time step, and the IF window cannot be shorter than 1 us.
+`held_back_fraction` rose from 0.018 to 0.043 at tt. The VCO and divider tails also hang on vbn, and an `.op` and `.noise` run at tt gave 7.8 uV/rtHz of held output noise at 14 MHz with them and 12.2 uV/rtHz without them, with lo_p and lo_n then held at 0.6 V. The bias cell's part fell from 11.1 to 5.9 uV/rtHz. `held_back_fraction` is only a diagnostic, because the noise it leaves out is not part of nf_db.
+
+A corner took 4.5 to 7 minutes of CPU on a loaded machine, against about 2 minutes with the bench LO. The VCO and divider more than double the cost of a time step, and the IF window cannot be shorter than 1 us.
