@@ -47,7 +47,37 @@ The receiver downconverts the channel to a 14 MHz IF with the LO at 854.3 MHz. I
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is on the schematic netlists, with estimated wire loads and the kit's junction areas, and was printed by `signoff sim signoff/talwake.toml BENCH --corner CORNER` on the cells of the commit that adds this table. The same benches run in CI through `signoff run`. The corners are tt (27 C, 1.2 V), slow_cold (ss, -40 C, 1.08 V, passives wcs) and fast_hot (ff, 105 C, 1.32 V, passives bcs). No block is drawn yet, so no figure comes from an extracted layout.
+
+| Row | Limit | tt | slow_cold | fast_hot | Bench |
+|---|---|---|---|---|---|
+| Enable to ready, whole circuit | at most 10 us (stretch 7 us) | 5.97 us | 6.03 us | 5.97 us | `wake` |
+| LO after calibration, distance from 854.3 MHz | at most 12 MHz | 0.68 MHz (code 7) | 1.05 MHz (code 7) | 3.55 MHz (code 6) | `wake` |
+| 101 pattern at -50 dBm detected after wake and calibration | detected | yes | yes | yes | `wake` |
+| Listen power | at most 8.6 mW at tt | 5.98 mW | 3.10 mW | 10.65 mW | `wake` |
+| Lowest LO over the 16 codes | at most 840 MHz | 815.7 MHz | 813.8 MHz | 818.9 MHz | `array` |
+| Highest LO over the 16 codes | at least 870 MHz | 894.3 MHz | 900.1 MHz | 889.7 MHz | `array` |
+| Largest step between adjacent codes | at most 8 MHz | 5.89 MHz | 6.45 MHz | 5.35 MHz | `array` |
+| Noise figure with image noise (estimate) | at most 18 dB | 9.65 dB | 9.38 dB | 11.70 dB | `noise` |
+| Sleep current | at most 2 uA at fast_hot | | | 0.31 uA | `sleep` |
+| Enable to bias and VCO amplitude within 10% | at most 0.5 us | 0.22 us | 0.34 us | 0.18 us | `startup` |
+| Offset loop phase margin | at least 45 deg | 98.7 deg | 98.4 deg | 98.8 deg | `ifamp` |
+| IF lower and upper -3 dB edges | at most 2 MHz, at least 26 MHz | 1.53, 33.9 MHz | 1.23, 27.5 MHz | 1.88, 41.4 MHz | `ifamp` |
+| Input reflection at 868.3 MHz | at most -10 dB | -21.0 dB | -16.4 dB | -17.0 dB | `frontend` |
+| Largest header drop | at most 25 mV | 12.6 mV | 19.6 mV | 10.1 mV | `power` |
+| Ready fall after enable falls, and recalibration after a 100 ns enable-low pulse | at most 20 ns, at least 5.5 us | 0.65 ns, 5.88 us | 0.93 ns, 5.88 us | 0.46 ns, 5.94 us | `rewake` |
+
+The listen power limit holds at the typical corner only. At fast_hot the bias reference gives 1.6 times its typical unit current, and every block follows it. The rows of the model of errors and noise, the controller's bench and flow, and the layout are not built yet. They stand in `signoff/pending`, which CI prints.
+
+The `wake` bench holds the whole receiver on transistors: 140 MOS and 12 varactors in the cells, and one kit inverter that buffers the reference in the bench. Each run prints its cost with `rusage`.
+
+| Corner | Accepted steps | Rejected steps | Newton iterations | CPU time |
+|---|---|---|---|---|
+| tt | 412,553 | 11,894 | 1,506,474 | 2,810 s |
+| slow_cold | 406,082 | 63 | 1,415,888 | 2,572 s |
+| fast_hot | 426,649 | 24,894 | 1,715,322 | 3,075 s |
+
+That is about 12 us of CPU for each device and Newton iteration. A run of the same deck with the detector's latch started low instead of high was made once at tt outside CI. It also detected the pattern, and calibrated to code 6 with the LO 4.50 MHz from 854.3 MHz, where the run with the latch started high chose code 7. Both codes lie within one count of the target at tt, so the choice between them rests on the count's one-count uncertainty.
 
 ## Building and testing
 
