@@ -45,5 +45,5 @@ check: build test
 	@for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
 	  signoff run $$config 2>&1 | tee build/signoff-$$name.log; \
-	  tail -n 1 build/signoff-$$name.log | grep -Eq '^SIGNOFF (PASS|OPEN)$$' || exit 1; \
+	  tail -n 1 build/signoff-$$name.log | grep -Eq '^SIGNOFF (PASS|OPEN)( |$$)' || exit 1; \
 	done

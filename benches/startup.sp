@@ -19,6 +19,8 @@ xwire_lo_n lo_n 0 cparasitic c=30f
 xwire_div lo_div4 0 cparasitic c=10f
 
 .option method=trap reltol=1e-4
+* the rails start switched off, and the shunt lets the operating point converge with them floating
+.option rshunt=1e12
 
 .control
 save v(enable) v(vbn) v(vdd_vco) v(lo_p) v(lo_n)

@@ -92,4 +92,4 @@ The project needs these tools on the path: xschem, ngspice with XSPICE and d_cos
 | `make test` | unit tests of the bench measurements |
 | `make check` | `make test`, then the whole `signoff run` |
 
-One bench at one corner is run while designing with `signoff sim signoff/talwake.toml BENCH --corner tt`.
+One bench at one corner is run while designing with `signoff sim signoff/talwake.toml BENCH --corner tt`. The `lochain` bench, the LO chain calibrated by the controller without the receive chain, is used to bring the calibration up in about half the time of `wake`. It carries no row, so CI does not run it.
