@@ -1,5 +1,5 @@
 array: vco codes with coil, divider, mixer lo port and bias
-.include ../spice/coil.spice
+.include ../spice/lochain.spice
 
 * rails switched on at 0 with a 50 ns ramp
 vvco supply_vco 0 pwl(0 0 50n {vdd})
@@ -16,10 +16,7 @@ xbias vdd_bias 0 vbn bias
 * the varactor well is held at vss, because above about 60 C the kit's well
 * diode gives a nan capacitance once the well is 0.2 v above the substrate
 
-xcoil lo_p lo_n coil
-xvco vdd_vco 0 lo_p lo_n code3 code2 code1 code0 vbn vco
-xdivider vdd_div 0 lo_p lo_n vbn lo_div4 divider
-clo_div4 lo_div4 0 20f
+xlochain vdd_vco vdd_div 0 code3 code2 code1 code0 vbn lo_p lo_n lo_div4 lochain
 
 * mixer lo port, rf held by a copy of the lna load
 xmixer vdd_mix 0 rf lo_p lo_n vbn if_p if_n mixer

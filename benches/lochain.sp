@@ -1,5 +1,5 @@
 talwake lochain: the lo chain calibrated by the controller, without the receive chain
-.include ../spice/coil.spice
+.include ../spice/lochain.spice
 .include ../spice/talwake_ctrl.spice
 
 vsupply supply 0 {vdd}
@@ -12,13 +12,8 @@ renable enable_source enable 1k
 xpower vdd 0 enable vdd_lna vdd_mix vdd_vco vdd_div vdd_if vdd_det vdd_bias vdd_dig rst_n
 + ready_d mark_d code_d3 code_d2 code_d1 code_d0 ready mark code3 code2 code1 code0 power
 xbias vdd_bias 0 vbn bias
-xvco vdd_vco 0 lo_p lo_n code3 code2 code1 code0 vbn vco
-xcoil lo_p lo_n coil
-xdivider vdd_div 0 lo_p lo_n vbn lo_div4 divider
+xlochain vdd_vco vdd_div 0 code3 code2 code1 code0 vbn lo_p lo_n lo_div4 lochain
 xmixer vdd_mix 0 0 lo_p lo_n vbn if_p if_n mixer
-xwire_lo_p lo_p 0 cparasitic c=30f
-xwire_lo_n lo_n 0 cparasitic c=30f
-xwire_div lo_div4 0 cparasitic c=10f
 xcontroller_load vdd_dig 0 0 rppd w=0.5e-6 l=29e-6 m=1 b=0
 xcontroller ref_clk rst_n lo_div4 0 vdd vdd 0 vdd 0 vdd vdd 0
 + code_d3 code_d2 code_d1 code_d0 comp_clk ready_d mark_d talwake_ctrl

@@ -1,5 +1,5 @@
 talwake startup: rails, bias and vco amplitude after enable
-.include ../spice/coil.spice
+.include ../spice/lochain.spice
 
 vsupply supply 0 {vdd}
 rsupply supply vdd 0.5
@@ -10,13 +10,8 @@ renable enable_source enable 1k
 xpower vdd 0 enable vdd_lna vdd_mix vdd_vco vdd_div vdd_if vdd_det vdd_bias vdd_dig rst_n
 + 0 0 vdd 0 0 0 ready mark code3 code2 code1 code0 power
 xbias vdd_bias 0 vbn bias
-xvco vdd_vco 0 lo_p lo_n code3 code2 code1 code0 vbn vco
-xcoil lo_p lo_n coil
-xdivider vdd_div 0 lo_p lo_n vbn lo_div4 divider
+xlochain vdd_vco vdd_div 0 code3 code2 code1 code0 vbn lo_p lo_n lo_div4 lochain
 xmixer vdd_mix 0 0 lo_p lo_n vbn if_p if_n mixer
-xwire_lo_p lo_p 0 cparasitic c=30f
-xwire_lo_n lo_n 0 cparasitic c=30f
-xwire_div lo_div4 0 cparasitic c=10f
 
 .option method=trap reltol=1e-4
 * the rails start switched off, and the shunt lets the operating point converge with them floating

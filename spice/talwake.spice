@@ -1,6 +1,6 @@
 * talwake top level
 .include talwake_ctrl.spice
-.include coil.spice
+.include lochain.spice
 .subckt talwake vdd vss rf_in ref_clk enable target7 target6 target5 target4 target3 target2 target1 target0
 + threshold3 threshold2 threshold1 threshold0 ready mark code3 code2 code1 code0
 
@@ -16,17 +16,12 @@ xifamp vdd_if vss if_p if_n vbn det_p det_n ifamp
 xdetector vdd_det vss det_p det_n vbn threshold3 threshold2 threshold1 threshold0 comp_clk rst_n decision detector
 
 * local oscillator
-xvco vdd_vco vss lo_p lo_n code3 code2 code1 code0 vbn vco
-xcoil lo_p lo_n coil
-xdivider vdd_div vss lo_p lo_n vbn lo_div4 divider
+xlochain vdd_vco vdd_div vss code3 code2 code1 code0 vbn lo_p lo_n lo_div4 lochain
 
 * wire loads between blocks
-xwire_lo_p lo_p vss cparasitic c=30f
-xwire_lo_n lo_n vss cparasitic c=30f
 xwire_lna lna_out vss cparasitic c=20f
 xwire_if_p if_p vss cparasitic c=10f
 xwire_if_n if_n vss cparasitic c=10f
-xwire_div lo_div4 vss cparasitic c=10f
 xwire_comp comp_clk vss cparasitic c=20f
 xwire_decision decision vss cparasitic c=10f
 

@@ -67,16 +67,17 @@ C {sg13g2_pr/rhigh.sym} 1280 500 0 0 {name=RD2 w=0.5e-6 l=34e-6 model=rhigh body
 C {lab_pin.sym} 1280 470 0 1 {name=l31 lab=gate_bias}
 C {lab_pin.sym} 1280 530 0 1 {name=l32 lab=vss}
 T {tail keeps 0.2 v at slow_cold} 1330 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1600 500 0 0 {name=CF model=cap_cmim w=18.9e-6 l=18.9e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1600 500 0 0 {name=CF model=cap_cmim w=7.35e-6 l=7.35e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1600 470 0 1 {name=l33 lab=lo_p}
 C {lab_pin.sym} 1600 530 0 1 {name=l34 lab=lo_n}
-T {fixed tank cap, trims code 0} 1650 540 0 0 0.2 0.2 {}
+T {fixed tank cap, centres the codes} 1650 540 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_svaricap.sym} 0 700 0 0 {name=CV0 model=sg13_hv_svaricap w=9.74u l=0.8u Nx=10 spiceprefix=X}
 C {lab_pin.sym} -40 700 0 0 {name=l35 lab=lo_p}
 C {lab_pin.sym} 0 670 0 1 {name=l36 lab=vss}
 C {lab_pin.sym} 40 700 0 1 {name=l37 lab=lo_n}
 C {lab_pin.sym} 0 730 0 1 {name=l38 lab=vss}
 T {largest svaricap; labels follow the model pin order g1 w g2 bn, which differs from the symbol} 50 740 0 0 0.2 0.2 {}
+T {fourteen varactors, seven a side in the layout, so that the tank follows the varactor oxide more than cmim, which moves about twice as far over its corners} 1920 1000 0 0 0.2 0.2 {}
 T {every varactor well is held at vss, because the kit model gives no valid capacitance above about 60 c once the well is raised} 0 1000 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_svaricap.sym} 320 700 0 0 {name=CV1 model=sg13_hv_svaricap w=9.74u l=0.8u Nx=10 spiceprefix=X}
 C {lab_pin.sym} 280 700 0 0 {name=l39 lab=lo_p}
@@ -133,14 +134,16 @@ C {lab_pin.sym} 1560 900 0 0 {name=l79 lab=lo_p}
 C {lab_pin.sym} 1600 870 0 1 {name=l80 lab=vss}
 C {lab_pin.sym} 1640 900 0 1 {name=l81 lab=lo_n}
 C {lab_pin.sym} 1600 930 0 1 {name=l82 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 0 1100 0 0 {name=CW1 model=cparasitic C=30f spiceprefix=X}
-C {lab_pin.sym} 0 1070 0 1 {name=l83 lab=lo_p}
-C {lab_pin.sym} 0 1130 0 1 {name=l84 lab=vss}
-T {wire estimate} 50 1140 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 320 1100 0 0 {name=CW2 model=cparasitic C=25f spiceprefix=X}
-C {lab_pin.sym} 320 1070 0 1 {name=l85 lab=lo_n}
-C {lab_pin.sym} 320 1130 0 1 {name=l86 lab=vss}
-T {wire estimate, 5 ff under lo_p so a transient starts} 370 1140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_svaricap.sym} 1920 700 0 0 {name=CV12 model=sg13_hv_svaricap w=9.74u l=0.8u Nx=10 spiceprefix=X}
+C {lab_pin.sym} 1880 700 0 0 {name=l300 lab=lo_p}
+C {lab_pin.sym} 1920 670 0 1 {name=l301 lab=vss}
+C {lab_pin.sym} 1960 700 0 1 {name=l302 lab=lo_n}
+C {lab_pin.sym} 1920 730 0 1 {name=l303 lab=vss}
+C {sg13g2_pr/sg13_svaricap.sym} 1920 900 0 0 {name=CV13 model=sg13_hv_svaricap w=9.74u l=0.8u Nx=10 spiceprefix=X}
+C {lab_pin.sym} 1880 900 0 0 {name=l304 lab=lo_p}
+C {lab_pin.sym} 1920 870 0 1 {name=l305 lab=vss}
+C {lab_pin.sym} 1960 900 0 1 {name=l306 lab=lo_n}
+C {lab_pin.sym} 1920 930 0 1 {name=l307 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1400 0 0 {name=MA0N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1370 0 1 {name=l87 lab=off0}
 C {lab_pin.sym} -20 1400 0 0 {name=l88 lab=code0}
@@ -169,11 +172,11 @@ C {lab_pin.sym} 1260 1400 0 0 {name=l104 lab=switch0}
 C {lab_pin.sym} 1300 1430 0 1 {name=l105 lab=bottom0}
 C {lab_pin.sym} 1300 1400 0 1 {name=l106 lab=vss}
 T {switch, 4 um per unit cap} 1330 1440 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1600 1400 0 0 {name=CA0 model=cap_cmim w=7.56e-6 l=7.56e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1600 1400 0 0 {name=CA0 model=cap_cmim w=7.9e-6 l=7.9e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1600 1370 0 1 {name=l107 lab=lo_p}
 C {lab_pin.sym} 1600 1430 0 1 {name=l108 lab=top0}
-T {1 x 86 ff} 1650 1440 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 1600 0 0 {name=CB0 model=cap_cmim w=7.56e-6 l=7.56e-6 m=1 spiceprefix=X}
+T {1 x 94 ff} 1650 1440 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 1600 0 0 {name=CB0 model=cap_cmim w=7.9e-6 l=7.9e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 1570 0 1 {name=l109 lab=lo_n}
 C {lab_pin.sym} 0 1630 0 1 {name=l110 lab=bottom0}
 C {sg13g2_pr/rhigh.sym} 320 1600 0 0 {name=RA0 w=0.5e-6 l=5.5e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
@@ -209,11 +212,11 @@ C {lab_pin.sym} 1260 1800 0 0 {name=l132 lab=switch1}
 C {lab_pin.sym} 1300 1830 0 1 {name=l133 lab=bottom1}
 C {lab_pin.sym} 1300 1800 0 1 {name=l134 lab=vss}
 T {switch, 4 um per unit cap} 1330 1840 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1600 1800 0 0 {name=CA1 model=cap_cmim w=7.56e-6 l=7.56e-6 m=2 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1600 1800 0 0 {name=CA1 model=cap_cmim w=7.9e-6 l=7.9e-6 m=2 spiceprefix=X}
 C {lab_pin.sym} 1600 1770 0 1 {name=l135 lab=lo_p}
 C {lab_pin.sym} 1600 1830 0 1 {name=l136 lab=top1}
-T {2 x 86 ff} 1650 1840 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 2000 0 0 {name=CB1 model=cap_cmim w=7.56e-6 l=7.56e-6 m=2 spiceprefix=X}
+T {2 x 94 ff} 1650 1840 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 2000 0 0 {name=CB1 model=cap_cmim w=7.9e-6 l=7.9e-6 m=2 spiceprefix=X}
 C {lab_pin.sym} 0 1970 0 1 {name=l137 lab=lo_n}
 C {lab_pin.sym} 0 2030 0 1 {name=l138 lab=bottom1}
 C {sg13g2_pr/rhigh.sym} 320 2000 0 0 {name=RA1 w=0.5e-6 l=5.5e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
@@ -248,11 +251,11 @@ C {lab_pin.sym} 1260 2200 0 0 {name=l160 lab=switch2}
 C {lab_pin.sym} 1300 2230 0 1 {name=l161 lab=bottom2}
 C {lab_pin.sym} 1300 2200 0 1 {name=l162 lab=vss}
 T {switch, 4 um per unit cap} 1330 2240 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1600 2200 0 0 {name=CA2 model=cap_cmim w=7.56e-6 l=7.56e-6 m=4 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1600 2200 0 0 {name=CA2 model=cap_cmim w=7.9e-6 l=7.9e-6 m=4 spiceprefix=X}
 C {lab_pin.sym} 1600 2170 0 1 {name=l163 lab=lo_p}
 C {lab_pin.sym} 1600 2230 0 1 {name=l164 lab=top2}
-T {4 x 86 ff} 1650 2240 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 2400 0 0 {name=CB2 model=cap_cmim w=7.56e-6 l=7.56e-6 m=4 spiceprefix=X}
+T {4 x 94 ff} 1650 2240 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 2400 0 0 {name=CB2 model=cap_cmim w=7.9e-6 l=7.9e-6 m=4 spiceprefix=X}
 C {lab_pin.sym} 0 2370 0 1 {name=l165 lab=lo_n}
 C {lab_pin.sym} 0 2430 0 1 {name=l166 lab=bottom2}
 C {sg13g2_pr/rhigh.sym} 320 2400 0 0 {name=RA2 w=0.5e-6 l=5.5e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
@@ -287,11 +290,11 @@ C {lab_pin.sym} 1260 2600 0 0 {name=l188 lab=switch3}
 C {lab_pin.sym} 1300 2630 0 1 {name=l189 lab=bottom3}
 C {lab_pin.sym} 1300 2600 0 1 {name=l190 lab=vss}
 T {switch, 4 um per unit cap} 1330 2640 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1600 2600 0 0 {name=CA3 model=cap_cmim w=7.56e-6 l=7.56e-6 m=8 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1600 2600 0 0 {name=CA3 model=cap_cmim w=7.9e-6 l=7.9e-6 m=8 spiceprefix=X}
 C {lab_pin.sym} 1600 2570 0 1 {name=l191 lab=lo_p}
 C {lab_pin.sym} 1600 2630 0 1 {name=l192 lab=top3}
-T {8 x 86 ff} 1650 2640 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 2800 0 0 {name=CB3 model=cap_cmim w=7.56e-6 l=7.56e-6 m=8 spiceprefix=X}
+T {8 x 94 ff} 1650 2640 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 2800 0 0 {name=CB3 model=cap_cmim w=7.9e-6 l=7.9e-6 m=8 spiceprefix=X}
 C {lab_pin.sym} 0 2770 0 1 {name=l193 lab=lo_n}
 C {lab_pin.sym} 0 2830 0 1 {name=l194 lab=bottom3}
 C {sg13g2_pr/rhigh.sym} 320 2800 0 0 {name=RA3 w=0.5e-6 l=5.5e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
@@ -302,14 +305,15 @@ C {lab_pin.sym} 640 2770 0 1 {name=l197 lab=bottom3}
 C {lab_pin.sym} 640 2830 0 1 {name=l198 lab=off3}
 T {tank capacitance at tt, small signal at 854.3 MHz, differential
 element                          code 15            code 0
-varactors CV0-CV11 (oxide)       2.39 pF  64%       2.39 pF  77%
-array cmim CA/CB (cmim)          0.65 pF  17%       0.02 pF   1% (in series with switch junctions)
-fixed CF (cmim)                  0.54 pF  14%       0.54 pF  17%
+varactors CV0-CV13 (oxide)       2.79 pF  74%       2.79 pF  90%
+array cmim CA/CB (cmim)          0.70 pF  19%       0.02 pF   1% (in series with switch junctions)
+fixed CF (cmim)                  0.08 pF   2%       0.08 pF   3%
 pairs, gates and junctions       0.09 pF   2%       0.09 pF   3%
 mixer lo port                    0.02 pF   1%       0.02 pF   1%
 coil winding                     0.02 pF   1%       0.02 pF   1%
 divider input                    0.01 pF  <1%       0.01 pF  <1%
 wire CW1, CW2 (cparasitic)       0.02 pF  <1%       0.02 pF  <1%
-total                            3.74 pF            3.11 pF
+lo wire loads in lochain         0.02 pF  <1%       0.02 pF  <1%
+total                            3.75 pF            3.07 pF
 cmim and cparasitic move with cap corners, like the junctions; the varactor oxide moves against them
-cmim share at code 15 is 32%} 0 3100 0 0 0.2 0.2 {}
+cmim share at code 15 is 21%} 0 3100 0 0 0.2 0.2 {}
