@@ -24,9 +24,12 @@ vthreshold2 threshold2 0 0
 vthreshold1 threshold1 0 {vdd}
 vthreshold0 threshold0 0 0
 
-* comparator clock, rising 0.75 us into each bit
-vclock clock_source 0 pulse(0 {vdd} 0.75u 1n 1n 0.499u 1u)
+* comparator clock, rising 0.75 us into each of the ten bits
+vclock clock_bits 0 pulse(0 {vdd} 0.75u 1n 1n 0.499u 1u 10)
 rclock clock_source comp_clk 100
+
+* the ramp is clocked at 4 mhz so that the trip is resolved to about 4 mv
+vclock_ramp clock_source clock_bits pulse(0 {vdd} 10.3u 1n 1n 0.124u 0.25u)
 
 * reset low for the first 0.5 us
 vreset reset_source 0 pwl(0 0 0.5u 0 0.501u {vdd})

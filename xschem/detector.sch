@@ -28,8 +28,8 @@ C {lab_pin.sym} 320 -30 0 1 {name=l5 lab=vdd_det}
 C {lab_pin.sym} 280 0 0 0 {name=l6 lab=in_n}
 C {lab_pin.sym} 320 30 0 1 {name=l7 lab=peak}
 C {lab_pin.sym} 320 0 0 1 {name=l8 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 0 0 0 {name=M3 w=80u l=0.5u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {replica, m1 and m2 in one device} 540 60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 0 0 0 {name=M3A w=40u l=0.5u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {replica follower, matches m1} 540 60 0 0 0.2 0.2 {}
 C {lab_pin.sym} 620 -30 0 1 {name=l9 lab=vdd_det}
 C {lab_pin.sym} 580 0 0 0 {name=l10 lab=common}
 C {lab_pin.sym} 620 30 0 1 {name=l11 lab=quiet}
@@ -40,8 +40,8 @@ C {lab_pin.sym} 920 -30 0 1 {name=l13 lab=peak}
 C {lab_pin.sym} 880 0 0 0 {name=l14 lab=vbn}
 C {lab_pin.sym} 920 30 0 1 {name=l15 lab=vss}
 C {lab_pin.sym} 920 0 0 1 {name=l16 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=M5 w=2u l=1u ng=1 m=6 model=sg13_lv_nmos spiceprefix=X}
-T {six units, twice the strapped detector current} 1140 60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=M5A w=2u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {replica unit, six in all, twice the strapped detector current} 1140 60 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1220 -30 0 1 {name=l17 lab=quiet}
 C {lab_pin.sym} 1180 0 0 0 {name=l18 lab=vbn}
 C {lab_pin.sym} 1220 30 0 1 {name=l19 lab=vss}
@@ -98,8 +98,8 @@ C {lab_pin.sym} 1220 570 0 1 {name=l45 lab=peak}
 C {lab_pin.sym} 1180 600 0 0 {name=l46 lab=threshold0}
 C {lab_pin.sym} 1220 630 0 1 {name=l47 lab=dac0}
 C {lab_pin.sym} 1220 600 0 1 {name=l48 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 600 0 0 {name=M8 w=2u l=1u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
-T {bit 1, two units} 1440 660 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 600 0 0 {name=M8A w=2u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {bit 1, unit 1 of 2} 1440 660 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1520 570 0 1 {name=l49 lab=dac1}
 C {lab_pin.sym} 1480 600 0 0 {name=l50 lab=vbn}
 C {lab_pin.sym} 1520 630 0 1 {name=l51 lab=vss}
@@ -110,8 +110,8 @@ C {lab_pin.sym} 20 870 0 1 {name=l53 lab=peak}
 C {lab_pin.sym} -20 900 0 0 {name=l54 lab=threshold1}
 C {lab_pin.sym} 20 930 0 1 {name=l55 lab=dac1}
 C {lab_pin.sym} 20 900 0 1 {name=l56 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 900 0 0 {name=M10 w=2u l=1u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
-T {bit 2, four units} 240 960 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 900 0 0 {name=M10A w=2u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {bit 2, unit 1 of 4} 240 960 0 0 0.2 0.2 {}
 C {lab_pin.sym} 320 870 0 1 {name=l57 lab=dac2}
 C {lab_pin.sym} 280 900 0 0 {name=l58 lab=vbn}
 C {lab_pin.sym} 320 930 0 1 {name=l59 lab=vss}
@@ -122,8 +122,8 @@ C {lab_pin.sym} 620 870 0 1 {name=l61 lab=peak}
 C {lab_pin.sym} 580 900 0 0 {name=l62 lab=threshold2}
 C {lab_pin.sym} 620 930 0 1 {name=l63 lab=dac2}
 C {lab_pin.sym} 620 900 0 1 {name=l64 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 900 0 0 {name=M12 w=2u l=1u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
-T {bit 3, eight units} 840 960 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 900 0 0 {name=M12A w=2u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {bit 3, unit 1 of 8} 840 960 0 0 0.2 0.2 {}
 C {lab_pin.sym} 920 870 0 1 {name=l65 lab=dac3}
 C {lab_pin.sym} 880 900 0 0 {name=l66 lab=vbn}
 C {lab_pin.sym} 920 930 0 1 {name=l67 lab=vss}
@@ -254,4 +254,106 @@ C {lab_pin.sym} 20 2130 0 1 {name=l149 lab=hold_n}
 C {lab_pin.sym} -20 2100 0 0 {name=l150 lab=rst_n}
 C {lab_pin.sym} 20 2070 0 1 {name=l151 lab=vdd_det}
 C {lab_pin.sym} 20 2100 0 1 {name=l152 lab=vdd_det}
-T {the receiver is strapped to threshold code 0010 (detector tail 3 units against 6 in the replica)} -400 2460 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 2400 0 0 {name=M3B w=40u l=0.5u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {replica follower, matches m2} -60 2460 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 2370 0 1 {name=l200 lab=vdd_det}
+C {lab_pin.sym} -20 2400 0 0 {name=l201 lab=common}
+C {lab_pin.sym} 20 2430 0 1 {name=l202 lab=quiet}
+C {lab_pin.sym} 20 2400 0 1 {name=l203 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 2700 0 0 {name=M5B w=2u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {replica unit} -60 2760 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 2670 0 1 {name=l204 lab=quiet}
+C {lab_pin.sym} -20 2700 0 0 {name=l205 lab=vbn}
+C {lab_pin.sym} 20 2730 0 1 {name=l206 lab=vss}
+C {lab_pin.sym} 20 2700 0 1 {name=l207 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 2700 0 0 {name=M5C w=2u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {replica unit} 240 2760 0 0 0.2 0.2 {}
+C {lab_pin.sym} 320 2670 0 1 {name=l208 lab=quiet}
+C {lab_pin.sym} 280 2700 0 0 {name=l209 lab=vbn}
+C {lab_pin.sym} 320 2730 0 1 {name=l210 lab=vss}
+C {lab_pin.sym} 320 2700 0 1 {name=l211 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 2700 0 0 {name=M5D w=2u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {replica unit} 540 2760 0 0 0.2 0.2 {}
+C {lab_pin.sym} 620 2670 0 1 {name=l212 lab=quiet}
+C {lab_pin.sym} 580 2700 0 0 {name=l213 lab=vbn}
+C {lab_pin.sym} 620 2730 0 1 {name=l214 lab=vss}
+C {lab_pin.sym} 620 2700 0 1 {name=l215 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 2700 0 0 {name=M5E w=2u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {replica unit} 840 2760 0 0 0.2 0.2 {}
+C {lab_pin.sym} 920 2670 0 1 {name=l216 lab=quiet}
+C {lab_pin.sym} 880 2700 0 0 {name=l217 lab=vbn}
+C {lab_pin.sym} 920 2730 0 1 {name=l218 lab=vss}
+C {lab_pin.sym} 920 2700 0 1 {name=l219 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 2700 0 0 {name=M5F w=2u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {replica unit} 1140 2760 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1220 2670 0 1 {name=l220 lab=quiet}
+C {lab_pin.sym} 1180 2700 0 0 {name=l221 lab=vbn}
+C {lab_pin.sym} 1220 2730 0 1 {name=l222 lab=vss}
+C {lab_pin.sym} 1220 2700 0 1 {name=l223 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 3000 0 0 {name=M8B w=2u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {bit 1, unit 2 of 2} -60 3060 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 2970 0 1 {name=l224 lab=dac1}
+C {lab_pin.sym} -20 3000 0 0 {name=l225 lab=vbn}
+C {lab_pin.sym} 20 3030 0 1 {name=l226 lab=vss}
+C {lab_pin.sym} 20 3000 0 1 {name=l227 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 3300 0 0 {name=M10B w=2u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {bit 2, unit 2 of 4} -60 3360 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 3270 0 1 {name=l228 lab=dac2}
+C {lab_pin.sym} -20 3300 0 0 {name=l229 lab=vbn}
+C {lab_pin.sym} 20 3330 0 1 {name=l230 lab=vss}
+C {lab_pin.sym} 20 3300 0 1 {name=l231 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 3300 0 0 {name=M10C w=2u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {bit 2, unit 3 of 4} 240 3360 0 0 0.2 0.2 {}
+C {lab_pin.sym} 320 3270 0 1 {name=l232 lab=dac2}
+C {lab_pin.sym} 280 3300 0 0 {name=l233 lab=vbn}
+C {lab_pin.sym} 320 3330 0 1 {name=l234 lab=vss}
+C {lab_pin.sym} 320 3300 0 1 {name=l235 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 3300 0 0 {name=M10D w=2u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {bit 2, unit 4 of 4} 540 3360 0 0 0.2 0.2 {}
+C {lab_pin.sym} 620 3270 0 1 {name=l236 lab=dac2}
+C {lab_pin.sym} 580 3300 0 0 {name=l237 lab=vbn}
+C {lab_pin.sym} 620 3330 0 1 {name=l238 lab=vss}
+C {lab_pin.sym} 620 3300 0 1 {name=l239 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 3600 0 0 {name=M12B w=2u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {bit 3, unit 2 of 8} -60 3660 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 3570 0 1 {name=l240 lab=dac3}
+C {lab_pin.sym} -20 3600 0 0 {name=l241 lab=vbn}
+C {lab_pin.sym} 20 3630 0 1 {name=l242 lab=vss}
+C {lab_pin.sym} 20 3600 0 1 {name=l243 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 3600 0 0 {name=M12C w=2u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {bit 3, unit 3 of 8} 240 3660 0 0 0.2 0.2 {}
+C {lab_pin.sym} 320 3570 0 1 {name=l244 lab=dac3}
+C {lab_pin.sym} 280 3600 0 0 {name=l245 lab=vbn}
+C {lab_pin.sym} 320 3630 0 1 {name=l246 lab=vss}
+C {lab_pin.sym} 320 3600 0 1 {name=l247 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 3600 0 0 {name=M12D w=2u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {bit 3, unit 4 of 8} 540 3660 0 0 0.2 0.2 {}
+C {lab_pin.sym} 620 3570 0 1 {name=l248 lab=dac3}
+C {lab_pin.sym} 580 3600 0 0 {name=l249 lab=vbn}
+C {lab_pin.sym} 620 3630 0 1 {name=l250 lab=vss}
+C {lab_pin.sym} 620 3600 0 1 {name=l251 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 3600 0 0 {name=M12E w=2u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {bit 3, unit 5 of 8} 840 3660 0 0 0.2 0.2 {}
+C {lab_pin.sym} 920 3570 0 1 {name=l252 lab=dac3}
+C {lab_pin.sym} 880 3600 0 0 {name=l253 lab=vbn}
+C {lab_pin.sym} 920 3630 0 1 {name=l254 lab=vss}
+C {lab_pin.sym} 920 3600 0 1 {name=l255 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 3600 0 0 {name=M12F w=2u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {bit 3, unit 6 of 8} 1140 3660 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1220 3570 0 1 {name=l256 lab=dac3}
+C {lab_pin.sym} 1180 3600 0 0 {name=l257 lab=vbn}
+C {lab_pin.sym} 1220 3630 0 1 {name=l258 lab=vss}
+C {lab_pin.sym} 1220 3600 0 1 {name=l259 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 3600 0 0 {name=M12G w=2u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {bit 3, unit 7 of 8} 1440 3660 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1520 3570 0 1 {name=l260 lab=dac3}
+C {lab_pin.sym} 1480 3600 0 0 {name=l261 lab=vbn}
+C {lab_pin.sym} 1520 3630 0 1 {name=l262 lab=vss}
+C {lab_pin.sym} 1520 3600 0 1 {name=l263 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 3900 0 0 {name=M12H w=2u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {bit 3, unit 8 of 8} -60 3960 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 3870 0 1 {name=l264 lab=dac3}
+C {lab_pin.sym} -20 3900 0 0 {name=l265 lab=vbn}
+C {lab_pin.sym} 20 3930 0 1 {name=l266 lab=vss}
+C {lab_pin.sym} 20 3900 0 1 {name=l267 lab=vss}
+T {the receiver is strapped to threshold code 0010 (detector tail 3 units against 6 in the replica)} -400 4260 0 0 0.3 0.3 {}

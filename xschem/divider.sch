@@ -144,22 +144,24 @@ C {lab_pin.sym} 340 1770 0 1 {name=l89 lab=hold_C}
 C {lab_pin.sym} 300 1800 0 0 {name=l90 lab=second_clock_n}
 C {lab_pin.sym} 340 1830 0 1 {name=l91 lab=tail_C}
 C {lab_pin.sym} 340 1800 0 1 {name=l92 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 640 1800 0 0 {name=MC3 l=0.13u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 640 1800 0 0 {name=MC3 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {track pair, wide for gain at the slow_cold tail current} 690 1840 0 0 0.2 0.2 {}
 C {lab_pin.sym} 660 1770 0 1 {name=l93 lab=second_1n}
 C {lab_pin.sym} 620 1800 0 0 {name=l94 lab=second_2n}
 C {lab_pin.sym} 660 1830 0 1 {name=l95 lab=track_C}
 C {lab_pin.sym} 660 1800 0 1 {name=l96 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 960 1800 0 0 {name=MC4 l=0.13u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 960 1800 0 0 {name=MC4 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 980 1770 0 1 {name=l97 lab=second_1p}
 C {lab_pin.sym} 940 1800 0 0 {name=l98 lab=second_2p}
 C {lab_pin.sym} 980 1830 0 1 {name=l99 lab=track_C}
 C {lab_pin.sym} 980 1800 0 1 {name=l100 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1280 1800 0 0 {name=MC5 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1280 1800 0 0 {name=MC5 l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {hold pair, loop gain above 1 under mismatch} 1330 1840 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1300 1770 0 1 {name=l101 lab=second_1n}
 C {lab_pin.sym} 1260 1800 0 0 {name=l102 lab=second_1p}
 C {lab_pin.sym} 1300 1830 0 1 {name=l103 lab=hold_C}
 C {lab_pin.sym} 1300 1800 0 1 {name=l104 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1800 0 0 {name=MC6 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1800 0 0 {name=MC6 l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 1770 0 1 {name=l105 lab=second_1p}
 C {lab_pin.sym} 1580 1800 0 0 {name=l106 lab=second_1n}
 C {lab_pin.sym} 1620 1830 0 1 {name=l107 lab=hold_C}
@@ -187,22 +189,22 @@ C {lab_pin.sym} 340 2170 0 1 {name=l121 lab=hold_D}
 C {lab_pin.sym} 300 2200 0 0 {name=l122 lab=second_clock_p}
 C {lab_pin.sym} 340 2230 0 1 {name=l123 lab=tail_D}
 C {lab_pin.sym} 340 2200 0 1 {name=l124 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 640 2200 0 0 {name=MD3 l=0.13u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 640 2200 0 0 {name=MD3 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 660 2170 0 1 {name=l125 lab=second_2n}
 C {lab_pin.sym} 620 2200 0 0 {name=l126 lab=second_1p}
 C {lab_pin.sym} 660 2230 0 1 {name=l127 lab=track_D}
 C {lab_pin.sym} 660 2200 0 1 {name=l128 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 960 2200 0 0 {name=MD4 l=0.13u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 960 2200 0 0 {name=MD4 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 980 2170 0 1 {name=l129 lab=second_2p}
 C {lab_pin.sym} 940 2200 0 0 {name=l130 lab=second_1n}
 C {lab_pin.sym} 980 2230 0 1 {name=l131 lab=track_D}
 C {lab_pin.sym} 980 2200 0 1 {name=l132 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1280 2200 0 0 {name=MD5 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1280 2200 0 0 {name=MD5 l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1300 2170 0 1 {name=l133 lab=second_2n}
 C {lab_pin.sym} 1260 2200 0 0 {name=l134 lab=second_2p}
 C {lab_pin.sym} 1300 2230 0 1 {name=l135 lab=hold_D}
 C {lab_pin.sym} 1300 2200 0 1 {name=l136 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 2200 0 0 {name=MD6 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 2200 0 0 {name=MD6 l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 2170 0 1 {name=l137 lab=second_2p}
 C {lab_pin.sym} 1580 2200 0 0 {name=l138 lab=second_2n}
 C {lab_pin.sym} 1620 2230 0 1 {name=l139 lab=hold_D}
