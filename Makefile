@@ -13,7 +13,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 .PHONY: all build netlist cosim wake test check
 all: build wake
 
-build: netlist cosim
+build: netlist cosim layout
 
 netlist: $(NETLISTS)
 
@@ -34,8 +34,43 @@ $(COSIM): $(RTL)
 	  $(addprefix $(CURDIR)/,$(RTL)) >vlnggen.log 2>&1 || { cat vlnggen.log; exit 1; }
 	mv build/cosim/.so $@
 
+# vco core: magic draws it, finish.py adds the rhigh layers that magic omits
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+.PHONY: layout layout-png
+layout: build/layout/vco.gds build/layout/vco.spice
+
+build/layout/vco.gds: layout/vco.tcl layout/pcells.py layout/finish.py
+	@mkdir -p build/layout
+	VCO_GDS=build/layout/vco_magic.gds magic -dnull -noconsole -rcfile $(MAGICRC) layout/vco.tcl </dev/null >build/layout/magic.log 2>&1
+	@grep -q '^wrote build/layout/vco_magic.gds' build/layout/magic.log || { cat build/layout/magic.log; exit 1; }
+	python3 layout/finish.py build/layout/vco_magic.gds $@
+
+# magic leaves the svaricaps out, so the netlist adds them back from the drawn terminals
+build/layout/vco.spice: build/layout/vco.gds layout/extract.tcl layout/netlist.py build/netlist/vco.spice
+	python3 layout/netlist.py points build/layout/vco.gds build/layout/varactor_points.txt
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/extract.tcl </dev/null >extract.log 2>&1
+	@grep -q '^extracted' build/layout/extract.log || { cat build/layout/extract.log; exit 1; }
+	python3 layout/netlist.py merge build/layout/vco_magic.spice build/layout/varactor_nodes.txt \
+	  build/layout/svaricap.tcl build/netlist/vco.spice $@
+
+layout-png: build/layout/vco.gds
+	python3 layout/plot.py build/layout/vco.gds doc/vco_layout.png
+
 wake: build
 	signoff sim signoff/talwake.toml wake --corner tt
+
+# each block's shortest bench once at every crossing, outside CI, four runs at a time
+CROSSINGS := slow_cold_bcs slow_hot fast_hot_wcs fast_hot_low fast_cold_wcs
+CROSSED_BENCHES := vco array frontend noise ifamp detector divider bias power sleep startup
+.PHONY: crossed
+crossed: build
+	@rm -rf build/crossed && mkdir -p build/crossed
+	@for bench in $(CROSSED_BENCHES); do for corner in $(CROSSINGS); do echo $$bench $$corner; done; done | \
+	  xargs -P 4 -n 2 sh -c 'signoff sim benches/crossed.toml $$0 --corner $$1 --out build/crossed/$$0-$$1 \
+	    >build/crossed/$$0-$$1.log 2>&1 || echo "$$0 $$1: signoff sim failed" >>build/crossed/failed.txt'
+	@cat build/crossed/*.log >build/crossed/summary.txt
+	@cat build/crossed/summary.txt
+	@! cat build/crossed/failed.txt 2>/dev/null
 
 test:
 	python3 -m pytest -q tests

@@ -67,10 +67,10 @@ C {sg13g2_pr/rhigh.sym} 1280 500 0 0 {name=RD2 w=0.5e-6 l=34e-6 model=rhigh body
 C {lab_pin.sym} 1280 470 0 1 {name=l31 lab=gate_bias}
 C {lab_pin.sym} 1280 530 0 1 {name=l32 lab=vss}
 T {tail keeps 0.2 v at slow_cold} 1330 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1600 500 0 0 {name=CF model=cap_cmim w=7.35e-6 l=7.35e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1600 500 0 0 {name=CF model=cap_cmim w=4.4e-6 l=4.4e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1600 470 0 1 {name=l33 lab=lo_p}
 C {lab_pin.sym} 1600 530 0 1 {name=l34 lab=lo_n}
-T {fixed tank cap, centres the codes} 1650 540 0 0 0.2 0.2 {}
+T {fixed tank cap, trims the centre once the drawn wiring is in} 1650 540 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_svaricap.sym} 0 700 0 0 {name=CV0 model=sg13_hv_svaricap w=9.74u l=0.8u Nx=10 spiceprefix=X}
 C {lab_pin.sym} -40 700 0 0 {name=l35 lab=lo_p}
 C {lab_pin.sym} 0 670 0 1 {name=l36 lab=vss}
@@ -305,15 +305,15 @@ C {lab_pin.sym} 640 2770 0 1 {name=l197 lab=bottom3}
 C {lab_pin.sym} 640 2830 0 1 {name=l198 lab=off3}
 T {tank capacitance at tt, small signal at 854.3 MHz, differential
 element                          code 15            code 0
-varactors CV0-CV13 (oxide)       2.79 pF  74%       2.79 pF  90%
+varactors CV0-CV13 (oxide)       2.79 pF  74%       2.79 pF  91%
 array cmim CA/CB (cmim)          0.70 pF  19%       0.02 pF   1% (in series with switch junctions)
-fixed CF (cmim)                  0.08 pF   2%       0.08 pF   3%
+fixed CF (cmim)                  0.03 pF   1%       0.03 pF   1%
 pairs, gates and junctions       0.09 pF   2%       0.09 pF   3%
 mixer lo port                    0.02 pF   1%       0.02 pF   1%
 coil winding                     0.02 pF   1%       0.02 pF   1%
 divider input                    0.01 pF  <1%       0.01 pF  <1%
-wire CW1, CW2 (cparasitic)       0.02 pF  <1%       0.02 pF  <1%
+drawn wiring, extracted          0.07 pF   2%       0.07 pF   2%
 lo wire loads in lochain         0.02 pF  <1%       0.02 pF  <1%
 total                            3.75 pF            3.07 pF
 cmim and cparasitic move with cap corners, like the junctions; the varactor oxide moves against them
-cmim share at code 15 is 21%} 0 3100 0 0 0.2 0.2 {}
+cmim share at code 15 is 19%} 0 3100 0 0 0.2 0.2 {}

@@ -13,4 +13,4 @@ Across the eight corners, cmim changes the tank by about twice as much as the va
 | extracted core, fixed capacitor removed | 837.5 MHz | 875.9 MHz | 7.60 MHz |
 | extracted core, 3.6 um fixed | 835.4 MHz | 873.0 MHz | 7.51 MHz |
 
-The drawn core added about 0.05 pF across the tank beyond the schematic's wire estimates, which took code 0 down by 12 MHz and code 15 by 7 MHz at these crossings. The fixed capacitor was therefore cut to a 3 um trim, which leaves about 4 MHz at both ends on the extracted core. The largest step now falls at slow_hot, where slow varactors and wcs cmim give the highest ratio of step to tank capacitance, and stays under 8 MHz.
+The drawn core added about 0.05 pF across the tank beyond the schematic's wire estimates, which took code 0 down by 12 MHz and code 15 by 7 MHz at these crossings. The fixed capacitor was therefore cut to a 4.4 um trim, which leaves more than 3 MHz at both ends of the extracted core at every crossing (see the crossed record). The largest step now falls at slow_hot, where slow varactors and wcs cmim give the highest ratio of step to tank capacitance, and stays under 8 MHz.
