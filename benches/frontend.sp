@@ -1,5 +1,5 @@
 talwake front end conversion gain and input match
-.include ../spice/coil.spice
+.include ../spice/lochain.spice
 * reltol 1e-3 halves the run; the lo then reads about 2 MHz low, which the measured if absorbs
 .option method=trap reltol=1e-3
 .param frf=868.3meg a70=0.2m a50=2m
@@ -13,13 +13,11 @@ rdet sup vdd_det 0.5
 rbias sup vdd_bias 0.5
 vvco supply_vco 0 pwl(0 0 50n {vdd})
 rvco supply_vco vdd_vco 0.5
+rdiv sup vdd_div 0.5
 xbias vdd_bias 0 vbn bias
 
-* lo from the vco at code 0111; the varactor well is held at vss as in the array bench
-* the divider is left off the tank to keep the run short, so the lo sits a little
-* above the receiver's at this code
-xcoil lo_p lo_n coil
-xvco vdd_vco 0 lo_p lo_n code3 code2 code1 code0 vbn vco
+* lo from the lo chain at code 0111
+xlochain vdd_vco vdd_div 0 code3 code2 code1 code0 vbn lo_p lo_n lo_div4 lochain
 vcode3 code3 0 0
 vcode2 code2 0 {vdd}
 vcode1 code1 0 {vdd}

@@ -2,7 +2,7 @@ talwake receiver noise figure estimate
 * The receiver is a clocked circuit and ngspice has no periodic noise analysis,
 * so nf_db is an estimate: .noise with the mixer switches held at one phase,
 * referred to the input by conversion gains taken from a transient.
-.include ../spice/coil.spice
+.include ../spice/lochain.spice
 .option method=trap reltol=1e-4
 .param frf=868.3meg fimg=841.3meg arf=63.2u
 
@@ -37,19 +37,12 @@ vthreshold0 threshold0 0 0
 rclock comp_clk 0 100
 rreset rst_n 0 1k
 
-* lo from the vco at code 0111, loaded by the divider
-xcoil lo_p lo_n coil
-xvco vdd_vco 0 lo_p lo_n code3 code2 code1 code0 vbn vco
-xdivider vdd_div 0 lo_p lo_n vbn lo_div4 divider
+* lo from the lo chain at code 0111
+xlochain vdd_vco vdd_div 0 code3 code2 code1 code0 vbn lo_p lo_n lo_div4 lochain
 vcode3 code3 0 0
 vcode2 code2 0 {vdd}
 vcode1 code1 0 {vdd}
 vcode0 code0 0 {vdd}
-
-* wire loads as in the top level
-xwire_lo_p lo_p 0 cparasitic c=30f
-xwire_lo_n lo_n 0 cparasitic c=30f
-xwire_div lo_div4 0 cparasitic c=10f
 
 * switch hold for .noise: the lo is ac coupled, so the gates are pulled
 * through 1 Gohm during the transient and through 10 ohm for .noise
@@ -209,6 +202,7 @@ let n_back = n_back + onoise_n.xif.xr1.nr1^2 + onoise_n.xif.xr2.nr1^2 + onoise_n
 let n_back = n_back + onoise_n.xif.xr4.nr1^2 + onoise_n.xif.xr5.nr1^2 + onoise_n.xif.xr6.nr1^2
 let n_back = n_back + onoise_n.xif.xr7.nr1^2 + onoise_n.xif.xr8.nr1^2 + onoise_n.xif.xr9.nr1^2
 let n_back = n_back + onoise_n.xif.xr10.nr1^2 + onoise_n.xif.xr11.nr1^2 + onoise_n.xif.xr12.nr1^2
+let n_back = n_back + onoise_n.xif.xr13.nr1^2 + onoise_n.xif.xr14.nr1^2
 let n_held = onoise_spectrum^2
 let load_noise_nv = onoise_n.xmix.xr7.nr1 * 1e9
 echo "mixer_load_noise_nv_rthz = $&load_noise_nv"

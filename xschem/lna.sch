@@ -67,3 +67,29 @@ C {sg13g2_pr/cap_cpara.sym} 460 700 0 0 {name=C3 model=cparasitic C=20f spicepre
 T {wire to the mixer} 500 750 0 0 0.2 0.2 {}
 C {lab_pin.sym} 460 670 0 0 {name=l33 lab=out}
 C {lab_pin.sym} 460 730 0 0 {name=l34 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 920 0 0 {name=M6 l=1u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {bleed reference sink, 4 bias units} 240 970 0 0 0.2 0.2 {}
+C {lab_pin.sym} 220 890 0 1 {name=l35 lab=bleed_diode}
+C {lab_pin.sym} 180 920 0 0 {name=l36 lab=vbn}
+C {lab_pin.sym} 220 950 0 1 {name=l37 lab=vss}
+C {lab_pin.sym} 220 920 0 1 {name=l38 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 460 920 0 0 {name=M7 l=0.5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {bleed mirror input, same length as m8} 500 970 0 0 0.2 0.2 {}
+C {lab_pin.sym} 480 950 0 1 {name=l39 lab=bleed_diode}
+C {lab_pin.sym} 440 920 0 0 {name=l40 lab=bleed_diode}
+C {lab_pin.sym} 480 890 0 1 {name=l41 lab=vdd_lna}
+C {lab_pin.sym} 480 920 0 1 {name=l42 lab=vdd_lna}
+C {sg13g2_pr/sg13_lv_pmos.sym} 720 920 0 0 {name=M8 l=0.5u w=56u ng=14 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {bleed, 14 times m7, carries about a third of m1 so the load drop stays small at fast_hot} 760 970 0 0 0.2 0.2 {}
+C {lab_pin.sym} 740 950 0 1 {name=l43 lab=out}
+C {lab_pin.sym} 700 920 0 0 {name=l44 lab=bleed_gate}
+C {lab_pin.sym} 740 890 0 1 {name=l45 lab=vdd_lna}
+C {lab_pin.sym} 740 920 0 1 {name=l46 lab=vdd_lna}
+C {sg13g2_pr/rppd.sym} 980 920 0 0 {name=R5 w=0.5e-6 l=20u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {bleed gate filter with c4} 1020 970 0 0 0.2 0.2 {}
+C {lab_pin.sym} 980 890 0 0 {name=l47 lab=bleed_diode}
+C {lab_pin.sym} 980 950 0 0 {name=l48 lab=bleed_gate}
+C {sg13g2_pr/cap_cmim.sym} 1240 920 0 0 {name=C4 model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
+T {bleed gate ac ground} 1280 970 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1240 890 0 0 {name=l49 lab=vdd_lna}
+C {lab_pin.sym} 1240 950 0 0 {name=l50 lab=bleed_gate}
