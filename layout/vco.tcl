@@ -120,6 +120,15 @@ proc ntap {x1 y1 x2 y2} {
     rect nsc $x1 $y1 $x2 $y2
 }
 
+proc source_tie {tap x y1 y2} {
+    vwire metal2 $x $y1 $y2 0.2
+    spot via2 $x $y2 0.2 0.3
+    $tap [expr {$x - 0.15}] [expr {$y2 - 0.15}] [expr {$x + 0.15}] [expr {$y2 + 0.15}]
+    spot metal1 $x $y2 0.4 0.4
+    spot via1 $x $y2 0.3 0.3
+    spot metal2 $x $y2 0.3 0.5
+}
+
 gds readonly true
 gds read build/layout/svaricap.gds
 cellname create vco
@@ -445,20 +454,8 @@ for {set bit 0} {$bit < 4} {incr bit} {
             rect metal2 [expr {$xc - 0.15}] [expr {$yd - 0.5}] [expr {$xc + 0.15}] [expr {$yd + 0.0}]
         }
         # sources: nmos to vss, pmos to vdd, each with its tie under the via
-        set xs [expr {$sign * 1.755}]
-        vwire metal2 $xs [expr {$yd - 0.3}] [expr {$yd - 1.3}] 0.2
-        spot via2 $xs [expr {$yd - 1.3}] 0.2 0.3
-        ptap [expr {$xs - 0.15}] [expr {$yd - 1.45}] [expr {$xs + 0.15}] [expr {$yd - 1.15}]
-        spot metal1 $xs [expr {$yd - 1.3}] 0.4 0.4
-        spot via1 $xs [expr {$yd - 1.3}] 0.3 0.3
-        spot metal2 $xs [expr {$yd - 1.3}] 0.3 0.5
-        set xs [expr {$sign * 3.755}]
-        vwire metal2 $xs [expr {$yd - 0.3}] [expr {$yd - 2.1}] 0.2
-        spot via2 $xs [expr {$yd - 2.1}] 0.2 0.3
-        ntap [expr {$xs - 0.15}] [expr {$yd - 2.25}] [expr {$xs + 0.15}] [expr {$yd - 1.95}]
-        spot metal1 $xs [expr {$yd - 2.1}] 0.4 0.4
-        spot via1 $xs [expr {$yd - 2.1}] 0.3 0.3
-        spot metal2 $xs [expr {$yd - 2.1}] 0.3 0.5
+        source_tie ptap [expr {$sign * 1.755}] [expr {$yd - 0.3}] [expr {$yd - 1.3}]
+        source_tie ntap [expr {$sign * 3.755}] [expr {$yd - 0.3}] [expr {$yd - 2.1}]
         spot via2 [expr {$sign * 1.245}] [expr {$yd - 0.3}] 0.2 0.2
         spot via2 [expr {$sign * 3.245}] [expr {$yd - 0.3}] 0.2 0.2
     }
