@@ -1,7 +1,7 @@
 Design review
 =============
 
-Before design work the architecture was checked against concrete cases worked by hand, with headroom, range, start-up and run time at the worst corner. A later reading of the architecture and the specification added five cases, the last five rows below. Each fault is kept with the failing case, its severity, the fix, and the bench or test that covers it. The status is that of the design at the commit that holds this file.
+Before design work the architecture was checked against concrete cases worked by hand, with headroom, range, start-up and run time at the worst corner. A later reading of the architecture and the specification added five cases, and a review of the first receiver, with short benches run at tt and at crossed corners, added nine more, the last nine rows below. Each fault is kept with the failing case, its severity, the fix, and the bench or test that covers it. The status is that of the design at the commit that holds this file.
 
 .. list-table::
    :header-rows: 1
@@ -20,8 +20,8 @@ Before design work the architecture was checked against concrete cases worked by
    * - The first mark after ready could be false, and the IF was not settled at ready.
      - High
      - The detector's SR latch and ``mark`` are cleared by reset, the comparator clock runs from the last trial on, ``mark`` stays low until the first comparison after ready, and ready rises 0.5 us after the final code.
-     - ``wake`` with the latch started high by ``.ic``, in CI. The same deck with the latch started low, outside CI.
-     - Met in ``wake`` at every corner with the latch started high. The run with the latch started low was made once at tt outside CI and detected the pattern.
+     - ``wake`` with the latch started high by ``.ic``, in CI, and the ``detector`` bench, which also starts its latch high.
+     - Met in ``wake`` at every corner. No second ``wake`` run with the latch started low is kept, because reset drives the latch low, so a low start is the state that reset leaves. The high start is the case that only a working reset clears, and both ``wake`` and ``detector`` test it. One run with the latch started low was made at tt outside CI on the first receiver and detected the pattern.
    * - A cmim share below 60% lost an end of the array at the locked corners.
      - High
      - The typical span is about 809 to 897 MHz, the cmim share is at most half of the tank capacitance at code 15, and the schematic lists each tank capacitance with its share.
@@ -36,7 +36,7 @@ Before design work the architecture was checked against concrete cases worked by
      - High
      - The whole circuit is held near 170 MOS, the run saves only what it measures, the maximum step stays at 25 ps, and no planted fault aims at a ``wake`` row.
      - Every ``wake`` run prints its steps, iterations and CPU time in its log.
-     - ``wake`` costs 2,572 to 3,075 s of CPU per corner with 140 MOS and 12 varactors. The first CI run is timed in its log.
+     - ``wake`` costs 2,778 to 3,175 s of analysis time per corner with 162 MOS and 14 varactors, the VCO core extracted. All of CI took 65.7 minutes and 270 CPU-minutes on 8 cores.
    * - The detection margin at an NF of 18 dB was too thin.
      - Medium
      - The design targets an NF of 15 dB and an IF response flat from 4 to 24 MHz with a noise bandwidth under 28 MHz.
@@ -67,6 +67,51 @@ Before design work the architecture was checked against concrete cases worked by
      - Source and LNA noise at 868.3 and 840.3 MHz are taken at the transconductor input and scaled by the transient conversion gains, and the held-switch noise of the later stages is added.
      - ``noise``.
      - Met: the gains come from a transient with the VCO as the LO, and the image share is printed.
+   * - The array loses its low end at a crossed corner: code 15 sits at 840.4 MHz at ss, -40 C, 1.08 V with passives bcs, and code 0 sits 3.3 MHz above 870 MHz at ff, 105 C, 1.32 V with passives wcs, before the drawn core adds wiring to the tank.
+     - High
+     - Two more varactors take most of the fixed capacitor's share, because cmim moves about twice as far as the varactor oxide over its corners. The units grow from 7.56 to 7.9 um, so the span widens while the largest step stays under 8 MHz.
+     - The ``vco`` bench on the extracted core at every crossing, in ``signoff/crossed.toml``, and the ``array`` bench at the locked corners.
+     - Met on the extracted core. At the crossings code 15 is at most 836.6 MHz (slow_cold_bcs) and code 0 at least 874.2 MHz (fast_cold_wcs), with steps of at most 7.63 MHz (slow_hot). At the locked corners the core alone gives 813.7 to 913.0 MHz at the ends. The first array gave 838.8 and 864.8 MHz at those crossings.
+   * - A crossing that passes once would drop out of CI, although the ff, wcs crossings alone decide code 0.
+     - High
+     - ``signoff/crossed.toml`` keeps the three array rows of the extracted core at every crossing, passed or failed, with the limits drawn 3 MHz inside the specification's.
+     - ``signoff/crossed.toml`` in CI.
+     - Met in CI at all five crossings.
+   * - Varactors added back after extraction would escape LVS, because they would take the nets that the layout script meant.
+     - High
+     - Each varactor added to the extracted netlist takes its nets from the drawn shapes at its terminals, and a floating terminal fails the build.
+     - LVS of ``vco`` and the planted layout fault that leaves one varactor's gate strap out.
+     - Met. The planted fault is caught by LVS of ``vco``, and on a patched copy the netlist build stops at the floating gate terminal.
+   * - Decisions credited by the RF bit edge give a floor of misses, because the detected envelope lags the mark.
+     - High
+     - Each decision is credited to the mark whose response window at the comparator it falls in, measured in the model's own burst run.
+     - A model test in which a pure 20 ns delay of the chain leaves the rates unchanged.
+     - Pending (model)
+   * - The strapped trip level leaves no margin for an isolated mark at -70 dBm, because it lies above half the envelope.
+     - High
+     - The IF upper edge becomes second order with a noise bandwidth under 28 MHz at every corner, and the model chooses one strapped code for every corner and sample.
+     - The ``ifamp`` bench's noise bandwidth row, and the model's rows at every corner and sample.
+     - Open. The noise bandwidth is 26.5 to 40.2 MHz at the locked corners, under 28 MHz only at slow_cold, and is pending after three recorded attempts, because every IF pole follows rppd times cmim. The strapped code waits for the model.
+   * - The planted model fault would not move the model, because a halved load inside the IF amplifier's local loop moves the gain by only about 4 dB.
+     - High
+     - The fault draws the threshold DAC's current sources at twice their width.
+     - That fault, caught by the model's miss rate in a short run at tt.
+     - Pending (model)
+   * - CI does not fit a machine with 2 cores, and its length on 8 cores was not counted.
+     - High
+     - Every bench has a CPU budget, the model skips its LO chain run in mismatch samples, and all of CI must stay under 450 CPU-minutes and 75 minutes on 8 cores.
+     - Each bench's CPU time from the last CI run, in the README.
+     - Met for 8 cores: 270 CPU-minutes and 65.7 minutes in the last CI run, and the README gives each bench's share. CI misses the 30-minute aim and cannot run on 2 cores within 120 minutes.
+   * - The divider's mismatch row would run where the LO swing is largest.
+     - Medium
+     - The divider's mismatch row runs at slow_cold, where the swing is lowest.
+     - ``divider_mismatch``, ten samples at slow_cold.
+     - Met after a fix. With the first second stage, 2 of 10 samples divided by 2. With its track and hold pairs doubled, all 10 divide by 4 at codes 0 and 15.
+   * - At fast_hot the -70 dBm envelope lies below the strapped trip, because the front end loses 6 dB there.
+     - High
+     - The LNA device left triode through a PMOS bleed that carries a third of its current, and an RC section at the IF amplifier's input keeps the LO off the first IF pair. The gain window holds at the locked corners but not at the crossings, and the noise bandwidth is open (case 11). The model chooses the strapped code.
+     - Project rows on the ``noise`` bench's conversion gain and the ``ifamp`` bench's noise bandwidth at every corner, and the model's rows.
+     - Mended at the locked corners: the gain is 67.2 to 68.9 dB, and the -70 dBm envelope lies above the code 0010 trip at each of them. The trip still lies above half the envelope, and at slow_cold_bcs the envelope (186.6 mV) only reaches the trip (187.2 mV), so the strap must move. The window over the crossings is pending.
 
 Suggestions not taken
 ---------------------
