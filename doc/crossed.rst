@@ -190,7 +190,7 @@ Every small block met its rows at every crossing. The detector's trip at the str
 Receive chain
 -------------
 
-The receive chain's conversion gain and the IF amplifier's response were run at every crossing in CI through ``signoff/crossed.toml``, which keeps both cases because they fail there. Figures from that configuration's ``noise`` and ``ifamp`` benches in the CI run of the commit that adds this file, with the LO from the drawn core at code 0111 and the tones placed 14 MHz from it:
+The receive chain's conversion gain and the IF amplifier's response were run at every crossing in CI through ``signoff/crossed.toml``, which keeps both cases because they fail there. Figures from that configuration's ``noise`` and ``ifamp`` benches in the last CI run before this record was written, with the LO from the drawn core at code 0111 and the tones placed 14 MHz from it:
 
 .. list-table::
    :header-rows: 1

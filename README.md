@@ -48,7 +48,7 @@ The receiver downconverts the channel to a 14 MHz IF with the LO at 854.3 MHz. I
 
 ## Results
 
-Every figure below was printed by `signoff run` in the CI run of the commit that adds this table, from a clean clone on a machine with 8 cores. The corners are tt (27 C, 1.2 V), slow_cold (ss, -40 C, 1.08 V, passives wcs) and fast_hot (ff, 105 C, 1.32 V, passives bcs). The VCO core is drawn, and every bench that holds it simulates the netlist extracted from its layout, with its varactors added back from their drawn terminals. Every other block is simulated as its schematic, with the kit's junction areas and estimated wire loads. The source column says which.
+Every figure below was printed by `signoff run` in the last CI run before this table was written, from a clean clone on a machine with 8 cores. That run's cells are the ones this table describes. The layout script was tidied afterwards, and its drawn shapes and extracted netlist came out identical. The corners are tt (27 C, 1.2 V), slow_cold (ss, -40 C, 1.08 V, passives wcs) and fast_hot (ff, 105 C, 1.32 V, passives bcs). The VCO core is drawn, and every bench that holds it simulates the netlist extracted from its layout, with its varactors added back from their drawn terminals. Every other block is simulated as its schematic, with the kit's junction areas and estimated wire loads. The source column says which.
 
 | Row | Limit | tt | slow_cold | fast_hot | Bench | Source |
 |---|---|---|---|---|---|---|
@@ -131,7 +131,7 @@ That is about 11 us of CPU for each device and Newton iteration, as on the first
 
 ### Cost of CI
 
-The CI run of the commit that adds this table, `.ci/run` on a clean clone with an empty HOME, took 65.7 minutes of wall time and 270 CPU-minutes (user and system time of every process it started). The `make crossed` sweep ran beside it for 29 of those minutes on four other cores. The CPU time of each bench, summed over its corners and samples, was read from /proc for every ngspice process of that run:
+That CI run, `.ci/run` on a clean clone with an empty HOME, took 65.7 minutes of wall time and 270 CPU-minutes (user and system time of every process it started). The `make crossed` sweep ran beside it for 29 of those minutes on four other cores. The CPU time of each bench, summed over its corners and samples, was read from /proc for every ngspice process of that run:
 
 | Configuration | Bench | Runs | CPU minutes |
 |---|---|---|---|
