@@ -1,5 +1,7 @@
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
+FLOW_HOME ?= /opt/orfs/flow
+export FLOW_HOME
 export PDK := ihp-sg13g2
 
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
@@ -72,13 +74,42 @@ crossed: build
 	@cat build/crossed/summary.txt
 	@! cat build/crossed/failed.txt 2>/dev/null
 
+# controller bench and reset test in Icarus
+.PHONY: logic flow model-rates datasheet-plots
+logic:
+	signoff sim signoff/talwake.toml logic --out build/logic
+
+# controller through the stock OpenROAD flow, with its slack and violations
+flow:
+	signoff sim signoff/talwake.toml flow --out build/flow
+
+# the model's rates at tt without the lo chain run, failing on the miss rate
+model-rates:
+	rm -rf build/model-rates
+	signoff sim benches/model_rates.toml rates --corner tt --samples 0 --out build/model-rates \
+	  >build/model-rates.log 2>&1 || { cat build/model-rates.log; exit 1; }
+	python3 benches/model_gate.py build/model-rates/spec/rates/tt/command.log
+
+# datasheet curves from the model and spec/values.csv of a signoff run
+datasheet-plots:
+	python3 doc/plots.py build/signoff/talwake/spec
+
 test:
 	python3 -m pytest -q tests
 
 # only SIGNOFF PASS is signed off; SIGNOFF OPEN means every failure is on signoff/pending
+# the short configurations run beside talwake at low priority, in the cores that its
+# three wake runs leave idle, so they add little to the wall time of CI
+SHORT_CONFIGS := $(filter-out signoff/talwake.toml,$(CONFIGS))
 check: build test
+	@rm -f build/signoff-*.log
+	@for config in $(SHORT_CONFIGS); do \
+	  nice -n 10 signoff run $$config >build/signoff-$$(basename $$config .toml).log 2>&1 & \
+	done; \
+	signoff run signoff/talwake.toml 2>&1 | tee build/signoff-talwake.log; \
+	wait
 	@for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
-	  signoff run $$config 2>&1 | tee build/signoff-$$name.log; \
-	  tail -n 1 build/signoff-$$name.log | grep -Eq '^SIGNOFF (PASS|OPEN)( |$$)' || exit 1; \
+	  [ $$name = talwake ] || cat build/signoff-$$name.log; \
+	  tail -n 1 build/signoff-$$name.log | grep -Eq '^SIGNOFF (PASS|OPEN)( |$$)' || { echo "$$name: no PASS or OPEN verdict"; exit 1; }; \
 	done

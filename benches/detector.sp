@@ -12,23 +12,23 @@ xbias vdd_bias 0 vbn bias
 venvelope envelope 0 pwl(0 0
 + 1u 0 1.01u 0.8 2u 0.8 2.01u 0 3u 0 3.01u 0.8 4u 0.8 4.01u 0
 + 6u 0 6.01u 0.35 7u 0.35 7.01u 0 8u 0 8.01u 0.35 9u 0.35 9.01u 0
-+ 10u 0.1 26u 0.34)
++ 10u 0 26u 0.32)
 bsource_p source_p 0 v = 0.8 + 0.5*v(envelope)*sin(2*3.14159265*14e6*time)
 bsource_n source_n 0 v = 0.8 - 0.5*v(envelope)*sin(2*3.14159265*14e6*time)
 rsource_p source_p in_p 2k
 rsource_n source_n in_n 2k
 
-* strapped threshold code 0010
+* strapped threshold code 0001
 vthreshold3 threshold3 0 0
 vthreshold2 threshold2 0 0
-vthreshold1 threshold1 0 {vdd}
-vthreshold0 threshold0 0 0
+vthreshold1 threshold1 0 0
+vthreshold0 threshold0 0 {vdd}
 
 * comparator clock, rising 0.75 us into each of the ten bits
 vclock clock_bits 0 pulse(0 {vdd} 0.75u 1n 1n 0.499u 1u 10)
 rclock clock_source comp_clk 100
 
-* the ramp is clocked at 4 mhz so that the trip is resolved to about 4 mv
+* the ramp is clocked at 4 mhz so that the trip is resolved to 5 mv
 vclock_ramp clock_source clock_bits pulse(0 {vdd} 10.3u 1n 1n 0.124u 0.25u)
 
 * reset low for the first 0.5 us

@@ -34,12 +34,12 @@ xlna vdd_lna 0 rf_in vbn lna_out lna
 xmix vdd_mix 0 lna_out lo_p lo_n vbn if_p if_n mixer
 xif vdd_if 0 if_p if_n vbn out_p out_n ifamp
 
-* detector with threshold 0010, clock and reset held low
+* detector with threshold 0001, clock and reset held low
 xdet vdd_det 0 out_p out_n vbn threshold3 threshold2 threshold1 threshold0 comp_clk rst_n decision detector
 vthreshold3 threshold3 0 0
 vthreshold2 threshold2 0 0
-vthreshold1 threshold1 0 {vdd}
-vthreshold0 threshold0 0 0
+vthreshold1 threshold1 0 0
+vthreshold0 threshold0 0 {vdd}
 rclock comp_clk 0 100
 rreset rst_n 0 1k
 

@@ -16,13 +16,13 @@ xcmix in_p in_n cap_cmim w=32u l=32u m=1
 
 xif vdd_if 0 in_p in_n vbn out_p out_n ifamp
 
-* detector with threshold 0010, clock and reset held low
+* detector with threshold 0001, clock and reset held low
 rdet sup vdd_det 0.5
 xdet vdd_det 0 out_p out_n vbn threshold3 threshold2 threshold1 threshold0 comp_clk rst_n decision detector
 vthreshold3 threshold3 0 0
 vthreshold2 threshold2 0 0
-vthreshold1 threshold1 0 {vdd}
-vthreshold0 threshold0 0 0
+vthreshold1 threshold1 0 0
+vthreshold0 threshold0 0 {vdd}
 rclock comp_clk 0 100
 rreset rst_n 0 1k
 
@@ -40,6 +40,7 @@ echo "out_cm_v = $&vcm_out"
 
 ac dec 50 100k 1g
 let gdb = db(v(out_p) - v(out_n))
+wrdata ifamp_response.txt gdb
 meas ac gain_db max gdb
 let gdb3 = gdb - gain_db + 3
 meas ac f_low when gdb3=0 rise=1

@@ -5,6 +5,10 @@ talwake receiver noise figure estimate
 .include ../spice/lochain.spice
 .option method=trap reltol=1e-4
 .param frf=868.3meg fimg=841.3meg arf=63.2u
+* gain window and the image tone's IF; the model takes 0.5 us and 10 MHz, which keeps
+* the two IF tones on nulls of each other's window
+.param window=1u image_if=13meg
+.csparam window={window} image_if={image_if}
 
 vsup sup 0 {vdd}
 rlna sup vdd_lna 0.5
@@ -27,13 +31,13 @@ xlna vdd_lna 0 rf_in vbn lna_out lna
 xmix vdd_mix 0 lna_out lo_p lo_n vbn if_p if_n mixer
 xif vdd_if 0 if_p if_n vbn out_p out_n ifamp
 
-* detector with threshold 0010, clock and reset held low
+* detector with threshold 0001, clock and reset held low
 rdet sup vdd_det 0.5
 xdet vdd_det 0 out_p out_n vbn threshold3 threshold2 threshold1 threshold0 comp_clk rst_n decision detector
 vthreshold3 threshold3 0 0
 vthreshold2 threshold2 0 0
-vthreshold1 threshold1 0 {vdd}
-vthreshold0 threshold0 0 0
+vthreshold1 threshold1 0 0
+vthreshold0 threshold0 0 {vdd}
 rclock comp_clk 0 100
 rreset rst_n 0 1k
 
@@ -69,7 +73,13 @@ if lo_first < 0 or lo_last < 0
 end
 let f_lo = 50 / (lo_last - lo_first)
 let f_sig = f_lo + 14e6
-let f_img = f_lo - 13e6
+let f_img = f_lo - image_if
+let stop = 0.3u + window
+let lo_rises = floor(window * 700e6) + 1
+set stop_value = $&stop
+set rises_value = $&lo_rises
+let before_stop = stop - 0.05u
+set before_stop_value = $&before_stop
 set f_lo_value = $&f_lo
 set f_sig_value = $&f_sig
 set f_img_value = $&f_img
@@ -79,40 +89,41 @@ set f_img_value = $&f_img
 alterparam frf = $f_sig_value
 alterparam fimg = $f_img_value
 reset
-save v(out_p) v(out_n) v(if_p) v(if_n) v(xmix.gate_rf) v(rf_in) v(lo_p) v(lo_n)
-tran 25p 1.3u 0 25p
+save v(out_p) v(out_n) v(if_p) v(if_n) v(xmix.gate_rf) v(rf_in) v(lo_p) v(lo_n) v(emf1)
+tran 25p $stop_value 0 25p
 
 * lo again over the window, for the IF
 let lo = v(lo_p) - v(lo_n)
 let window_first = -1
 let window_last = -1
 meas tran window_first when lo=0 rise=1 td=0.3u
-meas tran window_last when lo=0 rise=701 td=0.3u
+meas tran window_last when lo=0 rise=$rises_value td=0.3u
 let flo = $f_lo_value
 if window_first > 0 and window_last > 0
-  let flo = 700 / (window_last - window_first)
+  let flo = ($rises_value - 1) / (window_last - window_first)
 end
 let lo_mhz = flo / 1e6
 echo "lo_mhz = $&lo_mhz"
 let lo_amp_start = -1
 let lo_amp_end = -1
 meas tran lo_amp_start max lo from=0.3u to=0.35u
-meas tran lo_amp_end max lo from=1.25u to=1.3u
+meas tran lo_amp_end max lo from=$before_stop_value to=$stop_value
 echo "lo_amp_v = $&lo_amp_end"
 echo "lo_amp_start_v = $&lo_amp_start"
 
-* dft over the last 1 us, hann window at rf
-* The IF tones are only 1 MHz apart, and a 1 us hann window passes a tone 1 MHz
-* away at half amplitude, so the IF uses a plain 1 us window with nulls on every MHz.
+* dft over the window, hann window at rf
+* With the 1 us window the IF tones are only 1 MHz apart, and a hann window passes a tone 1 MHz
+* away at half amplitude, so the IF uses a plain window with nulls on every multiple of its inverse.
 let frf = $f_sig_value
 let fimg = $f_img_value
 let f_if_sig = frf - flo
 let f_if_img = flo - fimg
-let hann = 1 - cos(2*pi*(time - 0.3u)/1u)
+let hann = 1 - cos(2*pi*(time - 0.3u)/window)
 let vout = v(out_p) - v(out_n)
 let vmix = v(if_p) - v(if_n)
 let vgate = v(xmix.gate_rf) * hann
 let vin = v(rf_in) * hann
+let vemf = v(emf1) * hann
 let oc = vout * cos(2*pi*f_if_sig*time)
 let os = vout * sin(2*pi*f_if_sig*time)
 let ic = vout * cos(2*pi*f_if_img*time)
@@ -125,24 +136,29 @@ let hc = vgate * cos(2*pi*fimg*time)
 let hs = vgate * sin(2*pi*fimg*time)
 let rc = vin * cos(2*pi*frf*time)
 let rs = vin * sin(2*pi*frf*time)
-meas tran oc_i integ oc from=0.3u to=1.3u
-meas tran os_i integ os from=0.3u to=1.3u
-meas tran ic_i integ ic from=0.3u to=1.3u
-meas tran is_i integ is from=0.3u to=1.3u
-meas tran mc_i integ mc from=0.3u to=1.3u
-meas tran ms_i integ ms from=0.3u to=1.3u
-meas tran gc_i integ gc from=0.3u to=1.3u
-meas tran gs_i integ gs from=0.3u to=1.3u
-meas tran hc_i integ hc from=0.3u to=1.3u
-meas tran hs_i integ hs from=0.3u to=1.3u
-meas tran rc_i integ rc from=0.3u to=1.3u
-meas tran rs_i integ rs from=0.3u to=1.3u
+let ec = vemf * cos(2*pi*frf*time)
+let es = vemf * sin(2*pi*frf*time)
+meas tran oc_i integ oc from=0.3u to=$stop_value
+meas tran os_i integ os from=0.3u to=$stop_value
+meas tran ic_i integ ic from=0.3u to=$stop_value
+meas tran is_i integ is from=0.3u to=$stop_value
+meas tran mc_i integ mc from=0.3u to=$stop_value
+meas tran ms_i integ ms from=0.3u to=$stop_value
+meas tran gc_i integ gc from=0.3u to=$stop_value
+meas tran gs_i integ gs from=0.3u to=$stop_value
+meas tran hc_i integ hc from=0.3u to=$stop_value
+meas tran hs_i integ hs from=0.3u to=$stop_value
+meas tran rc_i integ rc from=0.3u to=$stop_value
+meas tran rs_i integ rs from=0.3u to=$stop_value
+meas tran ec_i integ ec from=0.3u to=$stop_value
+meas tran es_i integ es from=0.3u to=$stop_value
 let out_sig = sqrt(oc_i^2 + os_i^2)
 let out_img = sqrt(ic_i^2 + is_i^2)
 let mix_sig = sqrt(mc_i^2 + ms_i^2)
 let gate_sig = sqrt(gc_i^2 + gs_i^2)
 let gate_img = sqrt(hc_i^2 + hs_i^2)
 let in_sig = sqrt(rc_i^2 + rs_i^2)
+let emf_sig = sqrt(ec_i^2 + es_i^2)
 let g_sig = out_sig / gate_sig
 let g_img = out_img / gate_img
 let gain_conv_db = db(out_sig / in_sig)
@@ -150,6 +166,9 @@ let gain_mixer_db = db(mix_sig / gate_sig)
 let gain_gate_db = db(g_sig)
 let image_gain_db = db(g_img / g_sig)
 echo "gain_conv_db = $&gain_conv_db"
+* from the available power of the 50 ohm source, so the input match counts
+let gain_available_db = db(out_sig / (emf_sig / 2))
+echo "gain_available_db = $&gain_available_db"
 echo "gain_mixer_db = $&gain_mixer_db"
 echo "gain_gate_to_out_db = $&gain_gate_db"
 echo "image_to_signal_db = $&image_gain_db"

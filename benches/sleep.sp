@@ -13,7 +13,7 @@ rrf 0 rf_coupled 50
 crf rf_coupled rf_in 100p
 
 xdut vdd 0 rf_in ref_clk enable vdd vdd 0 vdd 0 vdd vdd 0
-+ 0 0 vdd 0 ready mark code3 code2 code1 code0 talwake
++ 0 0 0 vdd ready mark code3 code2 code1 code0 talwake
 cready ready 0 50f
 cmark mark 0 50f
 

@@ -20,10 +20,10 @@ brf rf_source 0 v = v(envelope) * sin(6.283185307 * 868.3e6 * time)
 rrf rf_source rf_coupled 50
 crf rf_coupled rf_in 100p
 
-* receiver, target 214 and the strapped threshold code 0010
+* receiver, target 214 and the strapped threshold code 0001
 * the latch node is forced high at the start, the state that a missing reset would pass on as a mark
 xdut vdd 0 rf_in ref_clk enable vdd vdd 0 vdd 0 vdd vdd 0
-+ 0 0 vdd 0 ready mark code3 code2 code1 code0 talwake
++ 0 0 0 vdd ready mark code3 code2 code1 code0 talwake
 cready ready 0 50f
 cmark mark 0 50f
 

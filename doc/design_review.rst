@@ -15,12 +15,12 @@ Before design work the architecture was checked against concrete cases worked by
    * - The controller was never reset while powered: enable low also removes ``vdd_dig``, so the search state, code and ready came up at random and ready could rise at a random code.
      - High
      - An always-on rail-good detector in ``power`` holds ``rst_n`` low until ``vdd_dig`` is up. The controller clears every register on ``rst_n`` and releases through a two-flop synchroniser on ``ref_clk``. Unused states return to idle. The output clamps hold ``ready``, ``mark`` and ``code`` low during reset.
-     - ``wake`` (reset taken from the rail-good detector), ``rewake``. The logic bench with random register starts is not built yet.
-     - Met in ``wake`` at tt, slow_cold and fast_hot and in ``rewake``. The logic bench is pending.
+     - ``wake`` (reset taken from the rail-good detector), ``rewake``, and the ``logic`` bench (unknown and random register starts released by the rail-good pulse, a 1 us drop of ``rst_n`` during calibration, and the reset test in Icarus).
+     - Met in ``wake`` at tt, slow_cold and fast_hot, in ``rewake`` and in ``logic``. Without any reset pulse the controller can end ready at a wrong code when both synchroniser flops power up high, so it relies on the rail-good reset.
    * - The first mark after ready could be false, and the IF was not settled at ready.
      - High
      - The detector's SR latch and ``mark`` are cleared by reset, the comparator clock runs from the last trial on, ``mark`` stays low until the first comparison after ready, and ready rises 0.5 us after the final code.
-     - ``wake`` with the latch started high by ``.ic``, in CI, and the ``detector`` bench, which also starts its latch high.
+     - ``wake`` with the latch started high by ``.ic``, in CI, the ``detector`` bench, which also starts its latch high, and ``logic`` with ``decision`` held high through calibration.
      - Met in ``wake`` at every corner. No second ``wake`` run with the latch started low is kept, because reset drives the latch low, so a low start is the state that reset leaves. The high start is the case that only a working reset clears, and both ``wake`` and ``detector`` test it. One run with the latch started low was made at tt outside CI on the first receiver and detected the pattern.
    * - A cmim share below 60% lost an end of the array at the locked corners.
      - High
@@ -30,8 +30,8 @@ Before design work the architecture was checked against concrete cases worked by
    * - The model's LO came from the small-signal resonance, which sits 4.3 MHz above the zero-phase frequency of a tank with a Q of 10.
      - High
      - The model must take per-code frequencies from transients of the loaded VCO.
-     - ``model_lo_agreement`` and a unit test on an RLC tank whose answer is 850.0 MHz. The model is not built yet.
-     - Pending (model)
+     - ``model_lo_agreement`` and a unit test on an RLC tank whose answer is 850.0 MHz.
+     - Met. The model takes the LO of each code from the ``array`` deck's transients, and the unit test passes.
    * - The whole-circuit run costs 50 to 100 minutes per corner, and CI does not fit on two cores.
      - High
      - The whole circuit is held near 170 MOS, the run saves only what it measures, the maximum step stays at 25 ps, and no planted fault aims at a ``wake`` row.
@@ -40,7 +40,7 @@ Before design work the architecture was checked against concrete cases worked by
    * - The detection margin at an NF of 18 dB was too thin.
      - Medium
      - The design targets an NF of 15 dB and an IF response flat from 4 to 24 MHz with a noise bandwidth under 28 MHz.
-     - ``noise``, ``ifamp``, and the model's miss rate against IF frequency (not built yet).
+     - ``noise``, ``ifamp``, and the model, which evaluates the rates at the IF of its own selected code, and in mismatch samples at 14 MHz moved by the 10.7 MHz LO error budget.
      - NF estimate 9.4 to 11.7 dB. The IF noise bandwidth is 27 to 42 MHz over the corners, above the 28 MHz target at tt and fast_hot, because the upper edge follows the bias current.
    * - A 100 ns enable-low pulse while listening left ``rst_n`` high, because ``vdd_dig`` holds up on its decoupling, so ready returned at once with the old code.
      - High
@@ -50,13 +50,13 @@ Before design work the architecture was checked against concrete cases worked by
    * - No single threshold code was required, so each corner could pass with its own code, which is a hidden trim.
      - Medium
      - The receiver is strapped to one threshold code, given in the datasheet, for every corner, mismatch sample and bench. The threshold is set against a replica of the envelope detector.
-     - ``wake`` and the model rows use the strapped code. The model is not built yet.
-     - The strap is 0010, used by ``wake`` at every corner. The detector trips at 188 to 200 mV differential over the corners. The model is pending.
+     - ``wake``, ``detector`` and the model rows use the strapped code, at every corner and in every mismatch sample.
+     - The strap is 0001. The model chose it: code 0010 left a share of the comparator's phases without a high decision at every locked corner.
    * - A missed mark was credited when the next mark was detected, which hides misses in runs of marks.
      - High
      - Each decision is credited to one mark only, at one fixed delay between bits and decisions.
-     - The model's miss count, which is not built yet.
-     - Pending (model)
+     - The model's crediting of decisions to marks, and its unit test in which a missed mark followed by a detected one counts as one miss.
+     - Met.
    * - The ``wake`` check for a false mark after ready could never fail, because ``mark`` is held low until after the only idle comparison.
      - High
      - The ``wake`` bench requires 0, 1, 0, 1 on ``mark`` from the first comparison after ready, and runs until the third data mark is registered.
@@ -86,17 +86,17 @@ Before design work the architecture was checked against concrete cases worked by
      - High
      - Each decision is credited to the mark whose response window at the comparator it falls in, measured in the model's own burst run.
      - A model test in which a pure 20 ns delay of the chain leaves the rates unchanged.
-     - Pending (model)
+     - Met. The window is measured in the model's own detector run at each corner and sample.
    * - The strapped trip level leaves no margin for an isolated mark at -70 dBm, because it lies above half the envelope.
      - High
      - The IF upper edge becomes second order with a noise bandwidth under 28 MHz at every corner, and the model chooses one strapped code for every corner and sample.
      - The ``ifamp`` bench's noise bandwidth row, and the model's rows at every corner and sample.
-     - Open. The noise bandwidth is 26.5 to 40.2 MHz at the locked corners, under 28 MHz only at slow_cold, and is pending after three recorded attempts, because every IF pole follows rppd times cmim. The strapped code waits for the model.
+     - The model's rows are met with code 0001, the detector's filter capacitors doubled and its offset resistor at 940 kohm (see 'Strapped threshold outside the model's window' in the notes). The noise bandwidth is 26.5 to 40.2 MHz at the locked corners, under 28 MHz only at slow_cold, and is pending after three recorded attempts, because every IF pole follows rppd times cmim. Code 0001 decides high with no input at two hot crossings at 1.08 V, which is pending.
    * - The planted model fault would not move the model, because a halved load inside the IF amplifier's local loop moves the gain by only about 4 dB.
      - High
      - The fault draws the threshold DAC's current sources at twice their width.
-     - That fault, caught by the model's miss rate in a short run at tt.
-     - Pending (model)
+     - That fault, caught by the model's miss rate in a short run at tt (``make model-rates``).
+     - Met. The patched copy raises the decision trip at code 0001 from 129 to 192 mV, and the model's miss rate at tt from under 1e-14 to 0.11.
    * - CI does not fit a machine with 2 cores, and its length on 8 cores was not counted.
      - High
      - Every bench has a CPU budget, the model skips its LO chain run in mismatch samples, and all of CI must stay under 450 CPU-minutes and 75 minutes on 8 cores.
@@ -111,7 +111,7 @@ Before design work the architecture was checked against concrete cases worked by
      - High
      - The LNA device left triode through a PMOS bleed that carries a third of its current, and an RC section at the IF amplifier's input keeps the LO off the first IF pair. The gain window holds at the locked corners but not at the crossings, and the noise bandwidth is open (case 11). The model chooses the strapped code.
      - Project rows on the ``noise`` bench's conversion gain and the ``ifamp`` bench's noise bandwidth at every corner, and the model's rows.
-     - Mended at the locked corners: the gain is 67.2 to 68.9 dB, and the -70 dBm envelope lies above the code 0010 trip at each of them. The trip still lies above half the envelope, and at slow_cold_bcs the envelope (186.6 mV) only reaches the trip (187.2 mV), so the strap must move. The window over the crossings is pending.
+     - Mended at the locked corners: the gain is 67.2 to 68.9 dB, and with code 0001 strapped the decision trip is 0.43 to 0.55 of the -70 dBm envelope there, so the model's rows are met at every locked corner and mismatch sample. The gain window over the crossings is pending.
 
 Suggestions not taken
 ---------------------

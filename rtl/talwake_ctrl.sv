@@ -14,7 +14,7 @@ module talwake_ctrl (
   localparam int SettleCycles   = 1;
   localparam int CountCycles    = 16;
   localparam int TransferCycles = 2;
-  localparam int FinalCycles    = 8;
+  localparam int FinalCycles    = 9;
 
   typedef enum logic [2:0] {
     Idle, Wait, Settle, Count, Transfer, Final, Listen

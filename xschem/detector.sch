@@ -41,7 +41,7 @@ C {lab_pin.sym} 880 0 0 0 {name=l14 lab=vbn}
 C {lab_pin.sym} 920 30 0 1 {name=l15 lab=vss}
 C {lab_pin.sym} 920 0 0 1 {name=l16 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=M5A w=2u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {replica unit, six in all, twice the strapped detector current} 1140 60 0 0 0.2 0.2 {}
+T {replica unit, six in all, three times the strapped detector current} 1140 60 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1220 -30 0 1 {name=l17 lab=quiet}
 C {lab_pin.sym} 1180 0 0 0 {name=l18 lab=vbn}
 C {lab_pin.sym} 1220 30 0 1 {name=l19 lab=vss}
@@ -67,23 +67,23 @@ T {matches c2} 840 360 0 0 0.2 0.2 {}
 C {lab_pin.sym} 900 270 0 1 {name=l29 lab=quiet}
 C {lab_pin.sym} 900 330 0 1 {name=l30 lab=vss}
 C {sg13g2_pr/rhigh.sym} 1200 300 0 0 {name=R3 w=0.5e-6 l=29e-6 m=1 model=rhigh body=vss spiceprefix=X b=0}
-T {80 kohm with c4 sets 2 mhz} 1140 360 0 0 0.2 0.2 {}
+T {80 kohm with c4 sets 1 mhz} 1140 360 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1200 270 0 1 {name=l31 lab=peak}
 C {lab_pin.sym} 1200 330 0 1 {name=l32 lab=detected}
 C {sg13g2_pr/rhigh.sym} 1500 300 0 0 {name=R4 w=0.5e-6 l=29e-6 m=1 model=rhigh body=vss spiceprefix=X b=0}
 T {matches r3} 1440 360 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1500 270 0 1 {name=l33 lab=quiet}
 C {lab_pin.sym} 1500 330 0 1 {name=l34 lab=reference}
-C {sg13g2_pr/cap_cmim.sym} 0 600 0 0 {name=C4 w=26e-6 l=26e-6 m=1 model=cap_cmim spiceprefix=X}
-T {1 pf, also absorbs kickback} -60 660 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 600 0 0 {name=C4 w=37e-6 l=37e-6 m=1 model=cap_cmim spiceprefix=X}
+T {2 pf, averages the envelope noise, absorbs kickback} -60 660 0 0 0.2 0.2 {}
 C {lab_pin.sym} 0 570 0 1 {name=l35 lab=detected}
 C {lab_pin.sym} 0 630 0 1 {name=l36 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 300 600 0 0 {name=C5 w=26e-6 l=26e-6 m=1 model=cap_cmim spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 300 600 0 0 {name=C5 w=37e-6 l=37e-6 m=1 model=cap_cmim spiceprefix=X}
 T {matches c4} 240 660 0 0 0.2 0.2 {}
 C {lab_pin.sym} 300 570 0 1 {name=l37 lab=reference}
 C {lab_pin.sym} 300 630 0 1 {name=l38 lab=vss}
-C {sg13g2_pr/rhigh.sym} 600 600 0 0 {name=R5 w=0.5e-6 l=312.5e-6 m=1 model=rhigh body=vss spiceprefix=X b=0}
-T {850 kohm, fixed part of the offset} 540 660 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 600 600 0 0 {name=R5 w=0.5e-6 l=345e-6 m=1 model=rhigh body=vss spiceprefix=X b=0}
+T {940 kohm, fixed part of the offset} 540 660 0 0 0.2 0.2 {}
 C {lab_pin.sym} 600 570 0 1 {name=l39 lab=vdd_det}
 C {lab_pin.sym} 600 630 0 1 {name=l40 lab=reference}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 600 0 0 {name=M6 w=2u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -356,4 +356,4 @@ C {lab_pin.sym} 20 3870 0 1 {name=l264 lab=dac3}
 C {lab_pin.sym} -20 3900 0 0 {name=l265 lab=vbn}
 C {lab_pin.sym} 20 3930 0 1 {name=l266 lab=vss}
 C {lab_pin.sym} 20 3900 0 1 {name=l267 lab=vss}
-T {the receiver is strapped to threshold code 0010 (detector tail 3 units against 6 in the replica)} -400 4260 0 0 0.3 0.3 {}
+T {the receiver is strapped to threshold code 0001 (detector tail 2 units against 6 in the replica)} -400 4260 0 0 0.3 0.3 {}

@@ -40,8 +40,8 @@ The receiver downconverts the channel to a 14 MHz IF with the LO at 854.3 MHz. I
 | `rf_in` | in | RF input, 50 ohm |
 | `ref_clk` | in | 16 MHz reference |
 | `enable` | in | high to wake, calibrate and listen |
-| `target7` ... `target0` | in | count target (214 places the LO at 856 MHz, 14 MHz below the channel) |
-| `threshold3` ... `threshold0` | in | detector threshold code, strapped to 0010 |
+| `target7` ... `target0` | in | count target, 214 for the 868.3 MHz channel (one count is 4 MHz of LO, and 214 counts are 856 MHz, 1.7 MHz above the ideal LO of 854.3 MHz) |
+| `threshold3` ... `threshold0` | in | detector threshold code, strapped to 0001 |
 | `ready` | out | calibrated and listening |
 | `mark` | out | registered decision, one per microsecond |
 | `code3` ... `code0` | out | array code selected by the calibration |
@@ -155,9 +155,9 @@ The specification aims at 30 minutes for CI, and CI misses that aim by more than
 
 ## Building and testing
 
-`make` netlists the schematics, builds the controller's cosimulation library with `ngspice vlnggen`, draws and extracts the VCO core, and runs the `wake` bench at the typical corner. `make check` runs the unit tests and then `signoff run` on every configuration in `signoff/`, and is the test command that CI runs.
+`make` netlists the schematics, builds the controller's cosimulation library with `ngspice vlnggen`, draws and extracts the VCO core, and runs the `wake` bench at the typical corner. `make check` runs the unit tests and then `signoff run` on every configuration in `signoff/`, and is the test command that CI runs. It runs `signoff/talwake.toml` in front and the two short configurations beside it at low priority, in the cores that the three `wake` runs leave idle.
 
-The project needs these tools on the path: xschem, ngspice with XSPICE and d_cosim, Verilator, Magic, KLayout, Python 3 with numpy, pytest and the klayout module, and `signoff`, the sign-off command of this machine. `signoff run` ends with one verdict line, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in `signoff/pending` with its reason, and CI accepts it while the design is incomplete.
+The project needs these tools on the path: xschem, ngspice with XSPICE and d_cosim, Verilator, Icarus Verilog, Magic, KLayout, OpenROAD and Yosys with the OpenROAD-flow-scripts in `$FLOW_HOME` (default `/opt/orfs/flow`), Python 3 with the packages of `requirements.txt` (numpy, scipy, pytest, klayout and matplotlib, the last for the datasheet's curves only), and `signoff`, the sign-off command of this machine. `signoff run` ends with one verdict line, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in `signoff/pending` with its reason, and CI accepts it while the design is incomplete.
 
 | Target | Does |
 |---|---|
@@ -165,14 +165,18 @@ The project needs these tools on the path: xschem, ngspice with XSPICE and d_cos
 | `make layout` | `build/layout/vco.gds` from `layout/vco.tcl` in batch Magic, and `build/layout/vco.spice`, Magic's extraction with the varactors added back from their drawn terminals |
 | `make layout-png` | `doc/vco_layout.png` from the built GDS |
 | `make wake` | the whole-circuit `wake` bench at tt |
+| `make logic` | the controller's bench and reset test in Icarus |
+| `make flow` | the controller through the stock OpenROAD flow, with its slack and violations |
+| `make model-rates` | the model's rates at tt without the LO chain run, failing when the miss rate is over 1e-3 (the planted DAC fault's check) |
+| `make datasheet-plots` | the datasheet's curves from the last `signoff run` of `signoff/talwake.toml` |
 | `make crossed` | every short bench at the five crossed corners, outside CI (see `doc/crossed.rst`) |
-| `make test` | unit tests of the bench measurements |
+| `make test` | unit tests of the model, the controller bench's and the flow's readers, and the bench measurements |
 | `make check` | `make test`, then the whole `signoff run` |
 
 | Configuration | Kind | Holds |
 |---|---|---|
-| `signoff/talwake.toml` | models | every row of the specification at tt, slow_cold and fast_hot, the project's own rows and the mismatch rows |
-| `signoff/vco.toml` | analog | the drawn core alone: DRC, LVS and its three array rows at the locked corners |
-| `signoff/crossed.toml` | models | the array rows of the drawn core at the five crossed corners, 3 MHz inside the specification's ends, and the receive chain's cases that failed there |
+| `signoff/talwake.toml` | models | every row of the specification at tt, slow_cold and fast_hot, the model's mismatch rows, the controller's bench and flow, the project's own rows and three planted faults |
+| `signoff/vco.toml` | analog | the drawn core alone: DRC, LVS, its three array rows at the locked corners and the planted layout fault |
+| `signoff/crossed.toml` | models | the array rows of the drawn core at the five crossed corners, 3 MHz inside the specification's ends, and the receive chain's and detector's cases that failed there |
 
 One bench at one corner is run while designing with `signoff sim signoff/talwake.toml BENCH --corner tt`. The `lochain` bench, the LO chain calibrated by the controller without the receive chain, is used to bring the calibration up in about half the time of `wake`. It carries no row, so CI does not run it.
