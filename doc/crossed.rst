@@ -160,18 +160,30 @@ Small blocks
      - 0.189 us
      - 0.242 us
      - 0.149 us
-   * - ``detector`` (decisions 1, 0, 1 at code 0010)
+   * - ``detector`` (decisions 1, 0, 1 at code 0010, first detector)
      - yes
      - yes
      - yes
      - yes
      - yes
-   * - ``detector`` (trip against the replica, whole decision)
+   * - ``detector`` (trip against the replica, whole decision, code 0010, first detector)
      - 187, 198 mV
      - 146, 153 mV
      - 202, 213 mV
      - 112, 123 mV
      - 236, 240 mV
+   * - ``detector`` (decisions 1, 0, 1 at code 0001, drawn detector, CI)
+     - yes
+     - no, high with no input
+     - yes
+     - no, high with no input
+     - yes
+   * - ``detector`` (trip against the replica, whole decision, code 0001, drawn detector, CI)
+     - 136, 141 mV
+     - 0, 0 mV
+     - 105, 111 mV
+     - 0, 0 mV
+     - 181, 181 mV
    * - ``divider`` (division by 4 at codes 0 and 15)
      - yes
      - yes
@@ -185,7 +197,7 @@ Small blocks
      - -24.6 dB
      - -22.2 dB
 
-Every small block met its rows at every crossing. The detector's trip at the strapped code moves from 112 mV at fast_hot_low to 236 mV at fast_cold_wcs, because its offset resistor is fed from ``vdd_det``. The rows hold, but this is the largest spread of the trip, and the model of errors and noise must judge the strap at the crossings as well. In the first ``divider`` runs under mismatch, before this sweep, 2 of 10 samples at slow_cold divided by 2, and the second stage was widened (note 'Divider second stage transparent under mismatch').
+Every small block met its rows at every crossing on the first detector, strapped to code 0010. The model of errors and noise then moved the strap to code 0001, with the detector's filter capacitors doubled and its offset resistor at 940 kohm (note 'Strapped threshold outside the model's window'). Its rows in ``signoff/crossed.toml`` come from the CI run of commit c1fa71c. At slow_hot and fast_hot_low, the hot crossings at 1.08 V, the offset from the resistor, which follows ``vdd_det``, falls below the followers' current-ratio term, which follows n Ut, so code 0001 decides high with no input. That row is pending. In the first ``divider`` runs under mismatch, before this sweep, 2 of 10 samples at slow_cold divided by 2, and the second stage was widened (note 'Divider second stage transparent under mismatch').
 
 Receive chain
 -------------

@@ -36,7 +36,7 @@ Before design work the architecture was checked against concrete cases worked by
      - High
      - The whole circuit is held near 170 MOS, the run saves only what it measures, the maximum step stays at 25 ps, and no planted fault aims at a ``wake`` row.
      - Every ``wake`` run prints its steps, iterations and CPU time in its log.
-     - ``wake`` costs 2,778 to 3,175 s of analysis time per corner with 162 MOS and 14 varactors, the VCO core extracted. All of CI took 65.7 minutes and 270 CPU-minutes on 8 cores.
+     - ``wake`` needs 1.39 to 1.67 million Newton iterations per corner with 162 MOS and 14 varactors, the VCO core extracted. That was 2,778 to 3,175 s of analysis time in the CI run before the model, and 3,849 to 4,558 s in the CI run of c1fa71c, where every core was busy for most of the run.
    * - The detection margin at an NF of 18 dB was too thin.
      - Medium
      - The design targets an NF of 15 dB and an IF response flat from 4 to 24 MHz with a noise bandwidth under 28 MHz.
@@ -101,7 +101,7 @@ Before design work the architecture was checked against concrete cases worked by
      - High
      - Every bench has a CPU budget, the model skips its LO chain run in mismatch samples, and all of CI must stay under 450 CPU-minutes and 75 minutes on 8 cores.
      - Each bench's CPU time from the last CI run, in the README.
-     - Met for 8 cores: 270 CPU-minutes and 65.7 minutes in the last CI run, and the README gives each bench's share. CI misses the 30-minute aim and cannot run on 2 cores within 120 minutes.
+     - Open. The CI run of c1fa71c took 91.6 minutes and 499 CPU-minutes on 8 cores, over both limits, and the README gives each bench's share as wall time. The model misses its budget of 30 minutes a corner and 6 a sample in wall time. CI misses the 30-minute aim and cannot run on 2 cores within 120 minutes.
    * - The divider's mismatch row would run where the LO swing is largest.
      - Medium
      - The divider's mismatch row runs at slow_cold, where the swing is lowest.

@@ -48,33 +48,43 @@ The receiver downconverts the channel to a 14 MHz IF with the LO at 854.3 MHz. I
 
 ## Results
 
-Every figure below was printed by `signoff run` in the last CI run before this table was written, from a clean clone on a machine with 8 cores. That run's cells are the ones this table describes. The layout script was tidied afterwards, and its drawn shapes and extracted netlist came out identical. The corners are tt (27 C, 1.2 V), slow_cold (ss, -40 C, 1.08 V, passives wcs) and fast_hot (ff, 105 C, 1.32 V, passives bcs). The VCO core is drawn, and every bench that holds it simulates the netlist extracted from its layout, with its varactors added back from their drawn terminals. Every other block is simulated as its schematic, with the kit's junction areas and estimated wire loads. The source column says which.
+Every figure below was printed by `signoff run` in the CI run of commit c1fa71c ('Model of errors and noise, controller bench and flow, threshold strapped to 0001'), `.ci/run` on a clean clone on a machine with 8 cores. The corners are tt (27 C, 1.2 V), slow_cold (ss, -40 C, 1.08 V, passives wcs) and fast_hot (ff, 105 C, 1.32 V, passives bcs). The VCO core is drawn, and every bench that holds it simulates the netlist extracted from its layout, with its varactors added back from their drawn terminals. Every other block is simulated as its schematic, with the kit's junction areas and estimated wire loads. Rows of the model are computed by the model from its own block runs at that corner. The source column says which. The datasheet for users of the block, with its curves, is `doc/datasheet.rst`.
 
 | Row | Limit | tt | slow_cold | fast_hot | Bench | Source |
 |---|---|---|---|---|---|---|
-| Enable to ready, whole circuit | at most 10 us (stretch 7 us) | 5.97 us | 6.03 us | 5.97 us | `wake` | extracted core |
-| LO after calibration, distance from 854.3 MHz | at most 12 MHz | 0.93 MHz (code 7) | 3.44 MHz (code 8) | 3.42 MHz (code 5) | `wake` | extracted core |
+| Enable to ready, whole circuit | at most 10 us (stretch 7 us) | 6.03 us | 6.09 us | 6.03 us | `wake` | extracted core |
+| LO after calibration, distance from 854.3 MHz | at most 12 MHz | 0.93 MHz (code 7) | 2.39 MHz (code 9) | 3.42 MHz (code 5) | `wake` | extracted core |
 | 101 pattern at -50 dBm detected after wake and calibration | detected | yes | yes | yes | `wake` | extracted core |
-| Listen power | at most 8.6 mW at tt | 6.08 mW | 3.15 mW | 10.91 mW | `wake` | extracted core |
+| Listen power | at most 8.6 mW at tt | 6.07 mW | 3.14 mW | 10.89 mW | `wake` | extracted core |
 | Lowest LO over the 16 codes, receiver's LO chain | at most 840 MHz | 813.5 MHz | 817.9 MHz | 811.1 MHz | `array` | extracted core |
 | Highest LO over the 16 codes, receiver's LO chain | at least 870 MHz | 896.4 MHz | 911.0 MHz | 883.8 MHz | `array` | extracted core |
 | Largest step between adjacent codes, receiver's LO chain | at most 8 MHz | 6.34 MHz | 7.16 MHz | 5.67 MHz | `array` | extracted core |
 | Lowest, highest LO and largest step, core alone | 840, 870, 8 MHz | 815.5, 899.2, 6.41 MHz | 819.4, 913.0, 7.30 MHz | 813.7, 887.1, 5.76 MHz | `vco` | extracted core |
-| Noise figure with image noise (estimate) | at most 18 dB | 11.2 dB | 10.9 dB | 12.1 dB | `noise` | extracted core |
-| Conversion gain from `rf_in` to the IF output | 66.5 to 69.5 dB (own) | 68.9 dB | 67.3 dB | 67.2 dB | `noise` | extracted core |
+| Noise figure with image noise (estimate) | at most 18 dB | 11.1 dB | 10.9 dB | 12.1 dB | `noise` | extracted core |
 | Sleep current | at most 2 uA at fast_hot | | | 0.31 uA | `sleep` | extracted core |
+| Missed marks at -70 dBm and 1 Mb/s | at most 1e-3 | 2.3e-27 | 3.0e-10 | 2.5e-15 | `model` | model |
+| False marks per ms of noise | at most 1e-3 | 8.2e-36 | 6.3e-97 | 1.3e-11 | `model` | model |
+| Missed and false marks, worst of 10 mismatch samples at tt | at most 1e-3 | 7.8e-5 and 5.6e-24 | | | `model` | model |
+| 10-mark burst at -70 dBm detected | detected | yes | yes | yes | `model` | model |
+| Model's LO at the code that the LO chain selects, against that chain | at most 3 MHz | 0.008 MHz (code 7) | 0.027 MHz (code 9) | 0.001 MHz (code 5) | `model` | model and extracted core |
+| Sensitivity (stretch) | at most -75 dBm | -74.2 dBm, unmet | -72.2 dBm, unmet | -73.4 dBm, unmet | `model` | model |
 | Enable to bias and VCO amplitude within 10% | at most 0.5 us | 0.22 us | 0.34 us | 0.18 us | `startup` | extracted core |
 | Offset loop phase margin | at least 45 deg | 105.1 deg | 104.4 deg | 105.2 deg | `ifamp` | schematic |
-| IF lower and upper -3 dB edges | at most 2 MHz, at least 26 MHz (own) | 1.38, 32.4 MHz | 1.11, 26.7 MHz | 1.69, 38.8 MHz | `ifamp` | schematic |
+| Controller bench failures, and unknown outputs after reset | none | 0 and 0, no corner | | | `logic` | RTL in Icarus |
+| Controller setup and hold slack, slow and fast Liberty with a 5% derate | at least 0 | 1.867 ns and 0.060 ns, the worse corner of each | | | `flow` | routed controller |
+| Controller routing, antenna and electrical rule violations | none | 0 | | | `flow` | routed controller |
+| Conversion gain from `rf_in` to the IF output | 66.5 to 69.5 dB (own) | 68.9 dB | 67.4 dB | 67.2 dB | `noise` | extracted core |
+| IF lower and upper -3 dB edges | at most 2 MHz, at least 26 MHz (own) | 1.38, 32.4 MHz | 1.11, 26.7 MHz | 1.69, 38.9 MHz | `ifamp` | schematic |
 | IF noise bandwidth | at most 28 MHz (own) | 32.7 MHz, unmet | 26.5 MHz | 40.2 MHz, unmet | `ifamp` | schematic |
 | Input reflection at 868.3 MHz | at most -10 dB (own) | -23.1 dB | -17.1 dB | -25.7 dB | `frontend` | extracted core |
 | Largest header drop | at most 25 mV (own) | 12.6 mV | 19.6 mV | 10.1 mV | `power` | schematic |
-| Ready fall after enable falls, and recalibration after a 100 ns enable-low pulse | at most 20 ns, at least 5.5 us (own) | 0.65 ns, 5.88 us | 0.93 ns, 5.88 us | 0.46 ns, 5.94 us | `rewake` | schematic, controller |
-| Detector decisions 1, 0, 1 at code 0010 | all read (own) | yes | yes | yes | `detector` | schematic |
+| Ready fall after enable falls, and recalibration after a 100 ns enable-low pulse | at most 20 ns, at least 5.5 us (own) | 0.65 ns, 5.94 us | 0.93 ns, 5.94 us | 0.46 ns, 6.00 us | `rewake` | schematic, controller |
+| Detector decisions 1, 0, 1 at code 0001 | all read (own) | yes | yes | yes | `detector` | schematic |
+| Detector decisions over 10 mismatch samples, and the spread of the decision trip | all read, sigma at most 15 mV (own) | all read, 9.1 mV | | | `detector` | schematic |
 
-The listen power limit holds at the typical corner only. At fast_hot the bias reference gives 1.6 times its typical unit current, and every block follows it. The `rewake` bench clocks the controller from a bench source in place of the divider and holds no VCO.
+The flow's slack at each corner is 1.867 ns (slow) and 3.094 ns (fast) for setup and 0.213 ns (slow) and 0.060 ns (fast) for hold. The listen power limit holds at the typical corner only. At fast_hot the bias reference gives 1.6 times its typical unit current, and every block follows it. The `rewake` bench clocks the controller from a bench source in place of the divider and holds no VCO.
 
-The IF noise bandwidth misses 28 MHz at tt and fast_hot, because every pole of the IF passband follows an rppd resistor times a cap_cmim capacitor, which move together by about 1.5 times between the wcs and bcs corners while the upper edge must stay at 26 MHz or above. Three recorded attempts are in the note 'IF noise bandwidth against the resistor and capacitor corners'. The row stands in `signoff/pending` with its figures. The rows of the model of errors and noise, and the controller's bench and flow, are not built yet and stand there too.
+The IF noise bandwidth misses 28 MHz at tt and fast_hot, because every pole of the IF passband follows an rppd resistor times a cap_cmim capacitor, which move together by about 1.5 times between the wcs and bcs corners while the upper edge must stay at 26 MHz or above. Three recorded attempts are in the note 'IF noise bandwidth against the resistor and capacitor corners'. The row stands in `signoff/pending` with its figures.
 
 ### Drawn core
 
@@ -92,66 +102,91 @@ The array's ends are decided at the crossed corners, where the varactor oxide an
 | fast_hot_low (ff, 105 C, 1.08 V, bcs) | 822.3 MHz | 897.9 MHz | 5.89 MHz |
 | fast_cold_wcs (ff, -40 C, 1.32 V, wcs) | 789.8 MHz | 874.2 MHz | 6.51 MHz |
 
-The same configuration holds the two receive-chain cases that fail at the crossings, and both stand in `signoff/pending`. The conversion gain spans 64.2 dB (fast_hot_low) to 73.0 dB (fast_cold_wcs) against the 3 dB window of the locked corners. The noise bandwidth is 37.8, 37.7 and 28.6 MHz at slow_cold_bcs, fast_hot_low and fast_cold_wcs. The other blocks' short benches at the crossings are recorded in `doc/crossed.rst`.
+The same configuration holds the cases that fail at the crossings, and each stands in `signoff/pending`. The noise bandwidth was 37.9, 26.7, 27.8, 37.7 and 28.6 MHz at the five crossings in the order of the table. The conversion gain has no figure from the CI run of c1fa71c: that run started the short configurations beside `talwake` at low priority, and their five `noise` runs got so little CPU that signoff stopped each at its 30-minute time-out. The bench now has a 90-minute time-out, which no CI run has tried yet. The last figures, from the CI run before, spanned 64.2 dB (fast_hot_low) to 73.0 dB (fast_cold_wcs) against the 3 dB window of the locked corners. The detector at the strapped code 0001 read 1, 0, 1 at slow_cold_bcs, fast_hot_wcs and fast_cold_wcs with decision trips of 141, 111 and 181 mV, and decided high with no input at slow_hot and fast_hot_low. The other blocks' short benches at the crossings are recorded in `doc/crossed.rst`.
 
-### Detection margin at -70 dBm
+### Detection and the strapped threshold
 
-The envelope of a -70 dBm input at the IF output is taken as 100 uV peak at `rf_in` times the conversion gain of the `noise` bench. The trip is the detector's differential trip against its replica at the strapped code 0010, from the `detector` bench.
+The detector compares a peak follower of the IF output against a replica whose offset is set by a resistor from `vdd_det` and by the threshold DAC. The receiver is strapped to code 0001, chosen with the model of errors and noise so that one code serves every locked corner and every mismatch sample. Code 0010, strapped before, tripped at 0.71 to 0.88 of the -70 dBm envelope, which left an isolated mark's response window shorter than a bit, and the model gave missed marks of 4.9e-2 to 0.16 at the locked corners. The codes below it were too far apart, so the detector's filter capacitors were doubled to 2 pF, which lengthens its memory and averages more of the envelope's noise, and its offset resistor went from 850 to 940 kohm. The note 'Strapped threshold outside the model's window' has the steps.
 
-| Corner | Conversion gain | Envelope at -70 dBm | Trip at code 0010 | Envelope over trip |
-|---|---|---|---|---|
-| tt | 68.9 dB | 279 mV | 196 mV | 1.42 |
-| slow_cold | 67.3 dB | 233 mV | 188 mV | 1.24 |
-| fast_hot | 67.2 dB | 229 mV | 198 mV | 1.15 |
-| slow_cold_bcs | 65.4 dB | 186.6 mV | 187.2 mV | 0.997 |
-| slow_hot | 67.0 dB | 225 mV | 146 mV | 1.53 |
-| fast_hot_wcs | 68.5 dB | 266 mV | 202 mV | 1.31 |
-| fast_hot_low | 64.2 dB | 161 mV | 112 mV | 1.44 |
-| fast_cold_wcs | 73.0 dB | 445 mV | 236 mV | 1.89 |
+| Corner | Envelope at -70 dBm | Decision trip | Trip over envelope | Noise sigma | Averaged samples | Window of a -70 dBm mark |
+|---|---|---|---|---|---|---|
+| tt | 302 mV | 129 mV | 0.43 | 28.3 mV | 11.7 | 0.07 to 1.26 us |
+| slow_cold | 248 mV | 136 mV | 0.55 | 21.2 mV | 13.6 | 0.17 to 1.28 us |
+| fast_hot | 233 mV | 104 mV | 0.45 | 27.7 mV | 6.8 | 0.04 to 1.17 us |
 
-The gains at the crossings come from `signoff/crossed.toml` in the same CI run, and their trips from `make crossed` on the same cells.
+The envelope is the model's: the available power of the 50 ohm source, times the gain from that power to the IF output, times the IF response at the channel's IF. The trip is the comparator's, untrimmed, from the model's own detector run. At the hot crossings at 1.08 V (slow_hot and fast_hot_low) the trip of code 0001 falls to zero and the detector decides high with no input. That row of `signoff/crossed.toml` is pending, because the offset follows `vdd_det` while the followers' current ratio follows n Ut, and neither strap nor resistor fixes both ends.
 
-The envelope now lies above the trip at every locked corner, and at slow_cold_bcs it only reaches the trip. The trip lies above half the envelope everywhere, so an isolated mark is missed at some phases. The model of errors and noise will choose one strapped code for every corner and sample. Until then code 0010 stays strapped.
+### Model of errors and noise
+
+The model in `model/` is run by the `model` bench (`benches/model_run.py`), once at each locked corner and once in each of ten mismatch samples at tt. It simulates its blocks through the corner's models and netlists and then computes the rates in closed form.
+
+| Run | Deck | Gives |
+|---|---|---|
+| Per-code LO | `benches/array.sp` | the LO at each of the 16 codes, from zero crossings of a transient of the loaded VCO |
+| Front end | `benches/noise.sp` with a 0.5 us gain window | the gain from the source's available power to the IF output at a 14 MHz IF, and the output noise density there, image included |
+| IF response | `benches/ifamp.sp` | the IF amplifier's gain from 0.1 to 1000 MHz |
+| Detector | `benches/model_detector.sp` | the static transfer and the untrimmed decision trip from a slow ramp, and each mark's response at the comparator, for seven levels and a 10-mark burst |
+| LO chain | `benches/model_chain.sp` | the code that the controller selects on transistors, and the LO at it |
+
+The count of a trial is the number of `lo_div4` edges in 16 reference cycles, n = f/(4 MHz) rounded down or up with the window's phase. The search keeps bit k when n exceeds the target and finally takes the nearer of the last trials above and at or below the target. The model runs it over every count that the uncertainty allows and reports the most likely code and the largest LO error over the codes that can be selected. The IF is 868.3 MHz minus the LO, and the envelope at the IF output is A = sqrt(2 x 50 ohm x P) x G x H(f_IF)/H(14 MHz). The noise there has sigma^2 = S(14 MHz) x B, where B is the integral of |H(f)/H(14 MHz)|^2.
+
+The detector is taken as the mean square of N independent envelope samples, with N = 2 B tau and tau the 20% to 80% rise of the -70 dBm mark at the comparator. A decision reads low with probability F(N T^2/sigma^2; 2N, N a^2/sigma^2), the noncentral chi-square law, which is the Rician law for N = 1, where a is the mark's response at that instant expressed as the steady envelope that would give it, and T is the decision trip. Noise alone reads high with probability Q(N, N T^2/(2 sigma^2)), the gamma law, Rayleigh for N = 1. One decision is made per microsecond at a phase uniform over the bit. The decisions that fall inside a mark's window, where its response exceeds the trip, are credited to that mark, and the mark is missed when all of them read low. The miss rate is this, averaged over 2,000 phases, for an isolated -70 dBm mark between spaces. False marks per ms are 1,000 times the false rate of one decision. The burst is detected when all ten marks of a 1010... burst are found with a probability of at least 0.99, which ten marks at the miss limit give. The sensitivity is the lowest level of the sweep, interpolated in the logarithm of the miss rate, at which both rates meet 1e-3. The agreement is the distance between the model's LO at the code that the LO chain selects and the LO that the chain runs at.
+
+A unit test compares the closed form with a seeded Monte Carlo of a linear envelope through a first-order filter of the same memory. There the closed form is on the safe side for false marks and reads misses low by two to four times, which the rates below leave room for. In mismatch samples the per-code transients and the LO chain run are skipped, the IF is taken at 14 MHz moved by the LO error budget of 10.7 MHz to its worse side (24.7 MHz at tt), and the detector run stops after the ramp and the -70 dBm mark. The log says so.
+
+The model's inputs at each corner in the CI run:
+
+| Corner | Selected code (chain's) | LO error | Gain from available power | IF | Noise density at the IF output | Noise bandwidth | Detector tau |
+|---|---|---|---|---|---|---|---|
+| tt | 7 (7) | 0.36 MHz | 69.6 dB | 13.6 MHz | 4.72 uV/rtHz | 35.8 MHz | 163 ns |
+| slow_cold | 8 (9) | 3.79 MHz | 67.5 dB | 10.2 MHz | 3.83 uV/rtHz | 30.8 MHz | 221 ns |
+| fast_hot | 5 (5) | 2.99 MHz | 67.2 dB | 11.0 MHz | 4.26 uV/rtHz | 42.2 MHz | 81 ns |
+
+The per-code LO of each corner is in the `array` row above and in the curve of the datasheet. At slow_cold the model's most likely code is 8 and the controller on transistors selected 9, both within one count. The model's LO error is the largest over the codes that the count's uncertainty allows, and the `wake` bench measured 0.93, 2.39 and 3.42 MHz. Misses at other levels of the sweep at tt are 0.21 at -76 dBm and 2.3e-5 at -73 dBm, which sets the sensitivity of -74.2 dBm.
 
 ### Mismatch
 
-Two rows of the project's own run ten fixed-seed mismatch samples each. At tt, with the comparator, followers, replica and threshold DAC mismatched as separate instances, the detector read 1, 0, 1 in every sample. Its trip against the replica was 196.8 mV on average with a standard deviation of 3.8 mV (190.9 to 202.2 mV), and the trip of the whole decision, with the comparator's offset, was 204.3 mV with a standard deviation of 10.3 mV (190.8 to 220.8 mV), quantised to the bench's 3.75 mV ramp step. At slow_cold, where the LO swing is lowest, the divider gave a quarter of the LO at codes 0 and 15 in every sample, with ratios of 3.994 to 4.0001.
+Three rows of the project's own and the model's two mismatch rows run ten fixed-seed samples each. At tt, with the comparator, followers, replica and threshold DAC mismatched as separate instances, the detector read 1, 0, 1 in every sample. Its trip against the replica was 121 to 133 mV, and the decision trip, with the comparator's offset, 116 to 146 mV with a standard deviation of 9.1 mV. In the model's samples the gain from available power spread from 68.1 to 70.5 dB and the decision trip from 111 to 142 mV. The worst sample (7) had 68.3 dB of gain and a 136 mV trip, 0.61 of its 223 mV envelope at a 24.7 MHz IF, and missed 7.8e-5 of its marks. At slow_cold, where the LO swing is lowest, the divider gave a quarter of the LO at codes 0 and 15 in every sample.
+
+### Controller bench and flow
+
+`tb/talwake_ctrl_tb.sv` runs the controller's RTL in Icarus around a reference model of the search. A behavioural LO drives `lo_div4` from a table of 16 code frequencies that falls with code, and the model accepts every code that a choice of floor or ceiling for each trial's count allows. The cases are 40 random tables from fixed seeds, both ends of the array, the target at 8 step midpoints, `decision` held high through calibration, searches cut short by `rst_n`, a 1 us drop of `rst_n` with a new table, and power-up from unknown and random register states followed by the rail-good reset. Every search is checked at the pins: the trial codes and their timing, the final code 0.5 us before ready, `ready`, `comp_clk` and `mark`. The reset test starts every register unknown, releases the reset after 0.5 us and counts unknown outputs over 415 reference cycles of calibration and listening. The controller needs the rail-good reset, as the note 'Controller started without a reset pulse' shows.
+
+The `flow` bench takes `rtl/talwake_ctrl.sv` through the kit's stock OpenROAD flow (`flow/run.sh`) with the slow and fast Liberty, to a routed and filled layout of 579 cells on a 177 um square die, and reads each corner's slack and the violations from the flow's own reports. The SDC times `ref_clk` at 62.5 ns and `lo_div4` at 4.0 ns with a 5% derate. The count crosses from `lo_div4` into the reference domain as a two-cycle path, because it is read two reference cycles after the window closes. The violations are those of detailed routing, antennas and the final slew, capacitance and fanout checks. The KLayout check of the stock `drc` target is not run, because all 14 items that it reports on this block are chip-level density and fill rules. Synthesis keeps the state encoding (`-nofsm`), because Yosys's one-hot recoding lost the return of an unused state to idle.
 
 ### Whole-circuit run
 
-The `wake` bench holds the whole receiver on transistors: 162 MOS and 14 varactors in the cells, of them 27 MOS in the extracted core, in the cells, and one kit inverter that buffers the reference in the bench. Each run prints its cost with `rusage`.
+The `wake` bench holds the whole receiver on transistors: 162 MOS and 14 varactors in the cells, of them 27 MOS in the extracted core, and one kit inverter that buffers the reference in the bench. Each run prints its cost with `rusage`.
 
 | Corner | Accepted steps | Rejected steps | Newton iterations | Analysis time |
 |---|---|---|---|---|
-| tt | 412,459 | 11,986 | 1,506,772 | 2,916 s |
-| slow_cold | 406,085 | 63 | 1,409,240 | 2,778 s |
-| fast_hot | 425,283 | 25,233 | 1,669,057 | 3,175 s |
+| tt | 412,482 | 11,998 | 1,506,901 | 4,085 s |
+| slow_cold | 406,082 | 63 | 1,393,051 | 3,849 s |
+| fast_hot | 425,315 | 25,336 | 1,669,868 | 4,558 s |
 
-That is about 11 us of CPU for each device and Newton iteration, as on the first receiver. The detector's separate instances, the LNA's bleed, two more varactors and the drawn core's dummies raised the device count from 152 to 176, and the CPU time at tt by about the same share (from 2,461 s in the previous CI run) at the same number of iterations.
+The steps and iterations are those of the CI run before within 1%, but the analysis time rose by 28 to 44% (from 2,778 to 3,175 s), which is about 16 us of CPU for each device and Newton iteration against 11 us. The same `wake` deck at tt, run alone while the model ran on six other cores, took 3,685 s. The 8 cores of this machine give each process less when all of them are busy, and in this CI run the model, the flow and the short configurations kept every core busy for most of the three `wake` runs.
 
 ### Cost of CI
 
-That CI run, `.ci/run` on a clean clone with an empty HOME, took 65.7 minutes of wall time and 270 CPU-minutes (user and system time of every process it started). The `make crossed` sweep ran beside it for 29 of those minutes on four other cores. The CPU time of each bench, summed over its corners and samples, was read from /proc for every ngspice process of that run:
+The CI run of c1fa71c, `.ci/run` on a clean clone with an empty HOME, exited 0 after 91.6 minutes of wall time and 499 CPU-minutes (user and system time of every process it started, from `/usr/bin/time`) on 8 cores. Both miss the limits of 75 minutes and 450 CPU-minutes, and the miss stands in `signoff/pending`. The sampler that read each process's CPU time from /proc stopped after its first reading in this run, so the table gives each bench's wall time, summed over its runs. Every run is one thread, so its wall time bounds its CPU time from above, and the runs of `crossed` and `vco` ran at low priority beside `talwake`, so their wall times are mostly waiting.
 
-| Configuration | Bench | Runs | CPU minutes |
+| Configuration | Bench | Runs | Wall minutes, summed |
 |---|---|---|---|
-| `talwake` | `wake` | 3 | 147.6 |
-| `talwake` | `noise` | 3 | 20.6 |
-| `talwake` | `frontend` | 3 | 11.1 |
-| `talwake` | `array` | 3 | 9.4 |
-| `talwake` | `detector` | 3 corners and 10 samples | 9.4 |
-| `talwake` | `startup` | 3 | 8.3 |
-| `talwake` | `divider` | 10 samples | 6.8 |
-| `talwake` | `rewake` | 3 | 2.6 |
-| `talwake` | `sleep` | 1 | 0.6 |
-| `talwake` | `ifamp`, `power`, `bias`, and the planted bias fault | 3 each | 0.2 |
-| `crossed` | `noise` | 5 | 34.8 |
-| `crossed` | `vco`, `ifamp` | 5 each | 8.7 |
-| `vco` | `vco` | 3 | 4.2 |
-| | netlists, controller library, layout, extraction, DRC, LVS, the planted layout fault and unit tests | | 5.4 |
-| Total | | | 270 |
+| `talwake` | `wake` | 3 | 208.5 (68.2 tt, 64.2 slow_cold, 76.1 fast_hot) |
+| `talwake` | `model` | 3 corners and 10 samples | 173.4 (30.5 to 34.2 a corner, 6.4 to 8.0 a sample) |
+| `talwake` | `noise` | 3 | 31.9 |
+| `talwake` | `array` | 3 | 16.3 |
+| `talwake` | `frontend` | 3 | 13.3 |
+| `talwake` | `startup` | 3 | 12.2 |
+| `talwake` | `detector` | 3 corners and 10 samples | 10.6 |
+| `talwake` | `divider` | 10 samples | 10.0 |
+| `talwake` | `flow` | 1 | 4.6 (5.6 CPU-minutes, from the bench's own count) |
+| `talwake` | `rewake`, `sleep`, `power`, `bias`, `ifamp`, `logic` | 3, 1, 3, 3, 3, 1 | 5.3 |
+| `talwake` | the three planted faults | 3 | 13.3 (the DAC fault's `make model-rates`, clean and patched, nearly all of it) |
+| `crossed` | `noise`, `vco`, `detector`, `ifamp` | 5 each | 236.2, at low priority |
+| `vco` | `vco`, DRC, LVS, layout fault | | 66.9 for `vco`, at low priority |
 
-The specification aims at 30 minutes for CI, and CI misses that aim by more than a factor of two. The whole-circuit `wake` run costs 46 to 53 CPU-minutes a corner on one thread, and its three corners run side by side, so they alone set about 53 minutes of wall time. A machine with 2 cores cannot run this CI within CI's 120 minutes, because it would need at least 135 minutes for the 270 CPU-minutes.
+The `model` bench misses its budget of 30 CPU-minutes a corner and 6 a sample in wall time, and its CPU time was not read. Its parts at tt, run while designing on a busy machine, were about 3 CPU-minutes for the per-code LO, 5.5 for the front end, 1.6 for the detector and 17.7 for the LO chain. The `wake` runs needed the same steps and iterations as in the CI run before, but 28 to 44% more CPU time, because every core was busy for most of their hour. The fault phase runs after the rows and took 13.3 minutes. A machine with 2 cores cannot run this CI within CI's 120 minutes.
 
 ## Building and testing
 
