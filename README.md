@@ -214,4 +214,4 @@ The project needs these tools on the path: xschem, ngspice with XSPICE and d_cos
 | `signoff/vco.toml` | analog | the drawn core alone: DRC, LVS, its three array rows at the locked corners and the planted layout fault |
 | `signoff/crossed.toml` | models | the array rows of the drawn core at the five crossed corners, 3 MHz inside the specification's ends, and the receive chain's and detector's cases that failed there |
 
-One bench at one corner is run while designing with `signoff sim signoff/talwake.toml BENCH --corner tt`. The `lochain` bench, the LO chain calibrated by the controller without the receive chain, is used to bring the calibration up in about half the time of `wake`. It carries no row, so CI does not run it.
+One bench at one corner is run while designing with `signoff sim signoff/talwake.toml BENCH --corner tt`. The `lochain` bench runs the model's LO chain deck, `benches/model_chain.sp` (the LO chain calibrated by the controller, with bench rails and reset in place of the power cell), on its own, to bring the calibration up in about a third of the time of `wake`. It carries no row, so CI does not run it as a bench of its own.
