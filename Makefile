@@ -98,13 +98,14 @@ test:
 	python3 -m pytest -q tests
 
 # only SIGNOFF PASS is signed off; SIGNOFF OPEN means every failure is on signoff/pending
-# the short configurations run beside talwake at low priority, in the cores that its
-# three wake runs leave idle, so they add little to the wall time of CI
+# the short configurations run beside talwake at low priority, three runs each at a time, so
+# that they take the cores that its benches leave idle without crowding its three wake runs
+SHORT_JOBS ?= 3
 SHORT_CONFIGS := $(filter-out signoff/talwake.toml,$(CONFIGS))
 check: build test
 	@rm -f build/signoff-*.log
 	@for config in $(SHORT_CONFIGS); do \
-	  nice -n 10 signoff run $$config >build/signoff-$$(basename $$config .toml).log 2>&1 & \
+	  nice -n 10 signoff run -j $(SHORT_JOBS) $$config >build/signoff-$$(basename $$config .toml).log 2>&1 & \
 	done; \
 	signoff run signoff/talwake.toml 2>&1 | tee build/signoff-talwake.log; \
 	wait

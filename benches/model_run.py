@@ -63,10 +63,8 @@ def main():
                       lo_error_mhz=lo_error / 1e6)
 
     # gain and noise of the receive chain, and the IF shape
-    # a 0.5 us gain window, with the image tone moved to a 10 MHz IF to stay orthogonal
-    shortened = {"window": 0.5e-6, "image_if": 10e6}
     chain = simulate("benches/noise.sp", folder / "noise",
-                     ["gain_conv_db", "gain_available_db", "out_noise_nv_rthz"], shortened)
+                     ["gain_conv_db", "gain_available_db", "out_noise_nv_rthz"])
     simulate("benches/ifamp.sp", folder / "ifamp", ["gain_db", "f_high_mhz"])
     response = IfResponse.read(folder / "ifamp" / "ifamp_response.txt", TARGET_IF_HZ)
     bandwidth = response.noise_bandwidth()

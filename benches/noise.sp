@@ -5,10 +5,11 @@ talwake receiver noise figure estimate
 .include ../spice/lochain.spice
 .option method=trap reltol=1e-4
 .param frf=868.3meg fimg=841.3meg arf=63.2u
-* gain window and the image tone's IF; the model takes 0.5 us and 10 MHz, which keeps
-* the two IF tones on nulls of each other's window
-.param window=1u image_if=13meg
-.csparam window={window} image_if={image_if}
+* gain window and the image tone's IF: over 0.5 us the IF tones at 14 and 8 MHz are
+* 3 bins apart, where the hann window of one leaks under 1% of it into the other even
+* when the lo drifts by 150 kHz after it is measured, and both make whole cycles
+.param window=0.5u image_if=8meg
+.csparam window={window} image_if={image_if} arf={arf}
 
 vsup sup 0 {vdd}
 rlna sup vdd_lna 0.5
@@ -58,9 +59,13 @@ rholdn holdn xmix.gate_n 1g noisy=0
 .control
 set num_threads=1
 
-* lo frequency after start-up, to place the tones
-save v(lo_p) v(lo_n)
-tran 25p 0.25u 0 25p
+* one transient: it stops after the lo has started, the tones move to the
+* measured lo (signal at lo + 14 MHz, image tone at lo - image_if), and it resumes
+let stop = 0.3u + window
+set stop_value = $&stop
+save v(out_p) v(out_n) v(if_p) v(if_n) v(xmix.gate_rf) v(rf_in) v(lo_p) v(lo_n) v(emf1)
+stop when time = 0.25u
+tran 25p $stop_value 0 25p
 let lo = v(lo_p) - v(lo_n)
 let lo_first = -1
 let lo_last = -1
@@ -74,23 +79,16 @@ end
 let f_lo = 50 / (lo_last - lo_first)
 let f_sig = f_lo + 14e6
 let f_img = f_lo - image_if
-let stop = 0.3u + window
 let lo_rises = floor(window * 700e6) + 1
-set stop_value = $&stop
 set rises_value = $&lo_rises
 let before_stop = stop - 0.05u
 set before_stop_value = $&before_stop
 set f_lo_value = $&f_lo
 set f_sig_value = $&f_sig
 set f_img_value = $&f_img
-
-* conversion gains from a second transient with the tones moved to the lo
-* (signal at lo + 14 MHz, image tone 1 MHz above the image)
-alterparam frf = $f_sig_value
-alterparam fimg = $f_img_value
-reset
-save v(out_p) v(out_n) v(if_p) v(if_n) v(xmix.gate_rf) v(rf_in) v(lo_p) v(lo_n) v(emf1)
-tran 25p $stop_value 0 25p
+alter @vrf[sin] = [ 0 $&arf $f_sig_value ]
+alter @vimg[sin] = [ 0 $&arf $f_img_value ]
+resume
 
 * lo again over the window, for the IF
 let lo = v(lo_p) - v(lo_n)
@@ -111,16 +109,15 @@ meas tran lo_amp_end max lo from=$before_stop_value to=$stop_value
 echo "lo_amp_v = $&lo_amp_end"
 echo "lo_amp_start_v = $&lo_amp_start"
 
-* dft over the window, hann window at rf
-* With the 1 us window the IF tones are only 1 MHz apart, and a hann window passes a tone 1 MHz
-* away at half amplitude, so the IF uses a plain window with nulls on every multiple of its inverse.
+* dft over the window, hann window at rf and at the IF, so that a slow drift of the
+* IF output leaks little into the tones
 let frf = $f_sig_value
 let fimg = $f_img_value
 let f_if_sig = frf - flo
 let f_if_img = flo - fimg
 let hann = 1 - cos(2*pi*(time - 0.3u)/window)
-let vout = v(out_p) - v(out_n)
-let vmix = v(if_p) - v(if_n)
+let vout = (v(out_p) - v(out_n)) * hann
+let vmix = (v(if_p) - v(if_n)) * hann
 let vgate = v(xmix.gate_rf) * hann
 let vin = v(rf_in) * hann
 let vemf = v(emf1) * hann
