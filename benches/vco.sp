@@ -20,32 +20,33 @@ xmix_n lo_n 0 cap_cmim w=5.47u l=5.47u m=1 $ 49 fF
 bunit vdd_vco vbn i = 1e-6 * (8.2277 + 0.058413 * temper + 1.30515e-4 * temper * temper)
 xmirror vbn vbn 0 0 sg13_lv_nmos w=2u l=1u ng=1 m=1 $ one tail unit, so MT carries 150 units
 
-* codes 0 to 15, one every 55 ns from 250 ns
-vcode0 code0 0 pwl(0 0 305n 0 305.1n {vdd} 360n {vdd} 360.1n 0 415n 0 415.1n {vdd} 470n {vdd} 470.1n 0 525n 0 525.1n {vdd} 580n {vdd} 580.1n 0 635n 0 635.1n {vdd} 690n {vdd} 690.1n 0 745n 0 745.1n {vdd} 800n {vdd} 800.1n 0 855n 0 855.1n {vdd} 910n {vdd} 910.1n 0 965n 0 965.1n {vdd} 1020n {vdd} 1020.1n 0 1075n 0 1075.1n {vdd})
-vcode1 code1 0 pwl(0 0 360n 0 360.1n {vdd} 470n {vdd} 470.1n 0 580n 0 580.1n {vdd} 690n {vdd} 690.1n 0 800n 0 800.1n {vdd} 910n {vdd} 910.1n 0 1020n 0 1020.1n {vdd})
-vcode2 code2 0 pwl(0 0 470n 0 470.1n {vdd} 690n {vdd} 690.1n 0 910n 0 910.1n {vdd})
-vcode3 code3 0 pwl(0 0 690n 0 690.1n {vdd})
+* codes 0 to 15, one every 80 ns from 250 ns
+vcode0 code0 0 pwl(0 0 330n 0 330.1n {vdd} 410n {vdd} 410.1n 0 490n 0 490.1n {vdd} 570n {vdd} 570.1n 0 650n 0 650.1n {vdd} 730n {vdd} 730.1n 0 810n 0 810.1n {vdd} 890n {vdd} 890.1n 0 970n 0 970.1n {vdd} 1050n {vdd} 1050.1n 0 1130n 0 1130.1n {vdd} 1210n {vdd} 1210.1n 0 1290n 0 1290.1n {vdd} 1370n {vdd} 1370.1n 0 1450n 0 1450.1n {vdd})
+vcode1 code1 0 pwl(0 0 410n 0 410.1n {vdd} 570n {vdd} 570.1n 0 730n 0 730.1n {vdd} 890n {vdd} 890.1n 0 1050n 0 1050.1n {vdd} 1210n {vdd} 1210.1n 0 1370n 0 1370.1n {vdd})
+vcode2 code2 0 pwl(0 0 570n 0 570.1n {vdd} 890n {vdd} 890.1n 0 1210n 0 1210.1n {vdd})
+vcode3 code3 0 pwl(0 0 890n 0 890.1n {vdd})
 
 * a longer step makes the simulated lo several mhz low
-.option method=trap reltol=1e-4
+* reltol 1e-3 (ngspice's default): with the 25 ps maximum step the lo moves by at most
+* 0.06 MHz against 1e-4, and the run takes about a third less cpu (note 'Tolerance of the lo chain runs')
+.option method=trap reltol=1e-3
 
 .control
 set num_threads=1
 save lo_p lo_n vvco#branch
-* the run ends 15 ns after the last code, so that its periods fit at the lowest lo
-tran 25p 1145n 0 25p
+tran 25p 1530n 0 25p
 let lo = v(lo_p) - v(lo_n)
 let failures = 0
 
-* per code, 25 ns to settle and 22 lo periods
+* per code, 35 ns to settle and 22 lo periods
 let f = vector(16)
 foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  let start = 250e-9 + $k * 55e-9 + 25e-9
+  let start = 250e-9 + $k * 80e-9 + 35e-9
   let first = -1
   let last = -1
   meas tran first when lo=0 rise=1 td=$&start
   meas tran last when lo=0 rise=23 td=$&start
-  if first < 0 or last < 0 or last > start + 30e-9
+  if first < 0 or last < 0 or last > start + 45e-9
     let failures = failures + 1
   else
     let f[$k] = 22 / (last - first) / 1e6
@@ -55,10 +56,10 @@ end
 * amplitude at codes 0 and 15, core current at code 0
 let amp_low = -1
 let amp_high = -1
-meas tran amp_low max lo from=275n to=305n
-meas tran amp_high max lo from=1100n to=1130n
+meas tran amp_low max lo from=285n to=330n
+meas tran amp_high max lo from=1485n to=1530n
 let i_vco = -1
-meas tran i_vco avg vvco#branch from=275n to=305n
+meas tran i_vco avg vvco#branch from=285n to=330n
 
 if failures = 0
   let f_low = f[0]
