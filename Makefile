@@ -105,7 +105,7 @@ SHORT_CONFIGS := $(filter-out signoff/talwake.toml,$(CONFIGS))
 check: build test
 	@rm -f build/signoff-*.log
 	@for config in $(SHORT_CONFIGS); do \
-	  nice -n 19 signoff run -j $(SHORT_JOBS) $$config >build/signoff-$$(basename $$config .toml).log 2>&1 & \
+	  nice -n 10 signoff run -j $(SHORT_JOBS) $$config >build/signoff-$$(basename $$config .toml).log 2>&1 & \
 	done; \
 	signoff run signoff/talwake.toml 2>&1 | tee build/signoff-talwake.log; \
 	wait

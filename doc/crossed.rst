@@ -202,7 +202,7 @@ Every small block met its rows at every crossing on the first detector, strapped
 Receive chain
 -------------
 
-The receive chain's conversion gain and the IF amplifier's response were run at every crossing in CI through ``signoff/crossed.toml``, which keeps both cases because they fail there. Figures from that configuration's ``noise`` and ``ifamp`` benches in the last CI run before this record was written, with the LO from the drawn core at code 0111 and the tones placed 14 MHz from it:
+The receive chain's conversion gain and the IF amplifier's response were run at every crossing in CI through ``signoff/crossed.toml``, which keeps both cases because they fail there. Figures from that configuration's ``noise`` and ``ifamp`` benches in the CI run of 4f3bec3, with the LO from the drawn core at code 0111, the signal placed 14 MHz from it and the image-side tone 8 MHz on the other side:
 
 .. list-table::
    :header-rows: 1
@@ -214,37 +214,37 @@ The receive chain's conversion gain and the IF amplifier's response were run at 
      - Noise bandwidth
      - Offset loop margin
    * - slow_cold_bcs
-     - 65.4 dB
-     - 11.1 dB
+     - 65.2 dB
+     - 11.2 dB
      - 1.62, 38.2 MHz
      - 37.8 MHz
      - 104 deg
    * - slow_hot
-     - 67.0 dB
-     - 12.5 dB
+     - 67.2 dB
+     - 12.6 dB
      - 1.09, 26.2 MHz
      - 26.7 MHz
      - 104 deg
    * - fast_hot_wcs
      - 68.5 dB
-     - 11.8 dB
+     - 11.9 dB
      - 1.14, 26.7 MHz
      - 27.8 MHz
      - 105 deg
    * - fast_hot_low
-     - 64.2 dB
+     - 64.1 dB
      - 12.7 dB
      - 1.50, 36.4 MHz
      - 37.7 MHz
      - 103 deg
    * - fast_cold_wcs
-     - 73.0 dB
-     - 9.9 dB
+     - 71.6 dB
+     - 10.2 dB
      - 1.25, 28.7 MHz
      - 28.6 MHz
      - 107 deg
 
-The IF edges, the offset loop margin and the noise figure meet their rows at every crossing. Two cases fail and stay in ``signoff/pending`` with their figures. The conversion gain, held to 67.2 to 68.9 dB at the locked corners, spans 64.2 to 73.0 dB over the crossings against a 3 dB window of 66.5 to 69.5 dB (note 'Receive chain gain over the corners'). The noise bandwidth is over 28 MHz at slow_cold_bcs, fast_hot_low and fast_cold_wcs, because every IF pole follows rppd times cmim (note 'IF noise bandwidth against the resistor and capacitor corners').
+The IF edges, the offset loop margin and the noise figure meet their rows at every crossing. Two cases fail and stay in ``signoff/pending`` with their figures. The conversion gain spans 64.1 to 71.6 dB over the crossings against a 3 dB window of 66.5 to 69.5 dB (note 'Receive chain gain over the corners'), and 65.8 to 69.1 dB at the locked corners, which the window no longer holds either. Until the CI run of 851b53c the bench's image-side tone sat 1 MHz from the signal and leaked into its reading by up to 1.7 dB (note 'Image-side tone leaking into the conversion gain'), which had put the locked corners at 67.2 to 68.9 dB and fast_cold_wcs at 73.0 dB. The noise bandwidth is over 28 MHz at slow_cold_bcs, fast_hot_low and fast_cold_wcs, because every IF pole follows rppd times cmim (note 'IF noise bandwidth against the resistor and capacitor corners').
 
 At fast_hot_low the ``noise`` run first stalled at its operating point. Magic extracts each rhigh body of the drawn core as a node of its own that only wire capacitance ties to the rest, so the matrix was singular there. Every configuration now gives each node 1 Tohm to ground (``rshunt``), which the ``bias``, ``detector``, ``power`` and ``startup`` decks already did.
 

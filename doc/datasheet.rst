@@ -120,7 +120,7 @@ Operating conditions
 Electrical characteristics
 --------------------------
 
-The figures are given over the three locked corners: tt (tt MOS, 27 C, 1.2 V), slow_cold (ss, -40 C, 1.08 V, passives and HBT wcs) and fast_hot (ff, 105 C, 1.32 V, passives and HBT bcs). The typical figure is that of tt, and each minimum and maximum names the corner that gave it. All figures were printed by ``signoff run`` in the CI run of commit c1fa71c, and the run column names the bench. A figure from the extracted core comes from a bench that holds the netlist extracted from the drawn VCO core, with the other blocks as schematics. Schematics are simulated with the kit's junction areas and estimated wire loads. Limits marked (project) are the project's own rows, and the others are the specification's.
+The figures are given over the three locked corners: tt (tt MOS, 27 C, 1.2 V), slow_cold (ss, -40 C, 1.08 V, passives and HBT wcs) and fast_hot (ff, 105 C, 1.32 V, passives and HBT bcs). The typical figure is that of tt, and each minimum and maximum names the corner that gave it. All figures were printed by ``signoff run`` in the CI run of commit 4f3bec3, except the model's, and the last column names the bench. The model's figures come from ``signoff sim signoff/talwake.toml model`` on the commit after it, whose detector run is integrated with the trapezoidal method, because that CI run's detector run stopped at fast_hot. A figure from the extracted core comes from a bench that holds the netlist extracted from the drawn VCO core, with the other blocks as schematics. Schematics are simulated with the kit's junction areas and estimated wire loads. Limits marked (project) are the project's own rows, and the others are the specification's.
 
 .. list-table::
    :header-rows: 1
@@ -151,9 +151,9 @@ The figures are given over the three locked corners: tt (tt MOS, 27 C, 1.2 V), s
      - extracted core
      - ``startup``
    * - LO after calibration, distance from 854.3 MHz
-     - 0.93 (tt, code 7)
-     - 0.93
-     - 3.42 (fast_hot, code 5)
+     - 0.91 (tt, code 7)
+     - 0.91
+     - 3.37 (fast_hot, code 5)
      - MHz
      - at most 12
      - extracted core
@@ -167,8 +167,8 @@ The figures are given over the three locked corners: tt (tt MOS, 27 C, 1.2 V), s
      - extracted core
      - ``array``
    * - Highest LO over the 16 codes
-     - 883.8 (fast_hot)
-     - 896.4
+     - 883.7 (fast_hot)
+     - 896.3
      - 911.0 (slow_cold)
      - MHz
      - at least 870
@@ -199,17 +199,17 @@ The figures are given over the three locked corners: tt (tt MOS, 27 C, 1.2 V), s
      - extracted core
      - ``frontend``
    * - Conversion gain from ``rf_in`` to the IF output
-     - 67.2 (fast_hot)
-     - 68.9
-     - 68.9 (tt)
+     - 65.8 (slow_cold, unmet)
+     - 69.1
+     - 69.1 (tt)
      - dB
      - 66.5 to 69.5 (project)
      - extracted core
      - ``noise``
    * - Noise figure with image noise, estimate
-     - 10.9 (slow_cold)
-     - 11.1
-     - 12.1 (fast_hot)
+     - 11.2 (tt)
+     - 11.2
+     - 12.2 (fast_hot)
      - dB
      - at most 18
      - extracted core
@@ -295,17 +295,17 @@ The figures are given over the three locked corners: tt (tt MOS, 27 C, 1.2 V), s
      - schematic and controller
      - ``rewake``
    * - Missed marks at -70 dBm and 1 Mb/s
-     - 2.3e-27 (tt)
-     - 2.3e-27
-     - 3.0e-10 (slow_cold)
+     - 6.7e-33 (tt)
+     - 6.7e-33
+     - 1.8e-6 (slow_cold)
      -
      - at most 1e-3
      - model
      - ``model``
    * - False marks per ms of noise
-     - 6.3e-97 (slow_cold)
-     - 8.2e-36
-     - 1.3e-11 (fast_hot)
+     - 1.3e-105 (slow_cold)
+     - 2.7e-37
+     - 3.3e-9 (fast_hot)
      - 1/ms
      - at most 1e-3
      - model
@@ -313,7 +313,7 @@ The figures are given over the three locked corners: tt (tt MOS, 27 C, 1.2 V), s
    * - Missed marks at -70 dBm, worst of 10 mismatch samples
      -
      -
-     - 7.8e-5 (sample 7)
+     - 2.4e-6 (sample 8)
      -
      - at most 1e-3
      - model
@@ -321,7 +321,7 @@ The figures are given over the three locked corners: tt (tt MOS, 27 C, 1.2 V), s
    * - False marks per ms, worst of 10 mismatch samples
      -
      -
-     - 5.6e-24 (sample 4)
+     - 8.8e-24 (sample 4)
      - 1/ms
      - at most 1e-3
      - model
@@ -335,23 +335,21 @@ The figures are given over the three locked corners: tt (tt MOS, 27 C, 1.2 V), s
      - model
      - ``model``
    * - Sensitivity, both rates at 1e-3 or better
-     - -74.2 (tt)
-     - -74.2
-     - -72.2 (slow_cold)
+     - -74.7 (tt)
+     - -74.7
+     - -71.6 (slow_cold)
      - dBm
      - stretch -75 or lower
      - model
      - ``model``
    * - Model LO against transistors at the selected code
      - 0.001 (fast_hot)
-     - 0.008
-     - 0.027 (slow_cold)
+     - 0.006
+     - 0.006 (tt)
      - MHz
      - at most 3
      - model and extracted core
      - ``model``
-
-The enable-to-ready and recalibration figures of this run were made with a final calibration step of 8 reference cycles. The controller's final step is now 9 cycles, so ready rises one reference cycle (62.5 ns) later than these figures show.
 
 The noise figure is an estimate, because ngspice has no periodic noise analysis. It is the output noise from ``.noise`` with the mixer switches held at one phase, referred to the input by the conversion gain of a transient with the VCO as the LO. The ``rewake`` bench clocks the controller from a bench source and holds no VCO. The model's rates are those of an isolated mark between spaces, averaged over the comparator's phase to the data, with each decision credited to one mark only.
 
@@ -415,18 +413,18 @@ The threshold pins must be strapped to code 0001 (``threshold3`` to ``threshold1
    * - tt
      - 127.7 mV
      - 131.0 mV
-     - 302 mV
-     - the CI run of commit c1fa71c
+     - 314 mV
+     - the CI run of commit 4f3bec3 and the model's run after it
    * - slow_cold
      - 138.4 mV
      - 141.0 mV
-     - 248 mV
-     - the CI run of commit c1fa71c
+     - 232 mV
+     - the CI run of commit 4f3bec3 and the model's run after it
    * - fast_hot
      - 96.9 mV
      - 106.0 mV
      - 233 mV
-     - the CI run of commit c1fa71c
+     - the CI run of commit 4f3bec3 and the model's run after it
 
 The trips come from the ``detector`` bench on the schematic and the envelopes from the model. Over 10 mismatch samples at tt the decision trip has a standard deviation of 9.1 mV against the project's limit of 15 mV.
 
@@ -520,7 +518,7 @@ The receiver draws its listen power from the rise of ``enable`` to its fall, cal
      - 66 nJ
      - 0.31 uA
 
-The energy is the listen power times the enable-to-ready time, both from the ``wake`` bench in the CI run of commit c1fa71c. In sleep the headers cut all blocks and the controller, and ``vdd`` carries only the leakage of the headers and the always-on gates. Sleep current is run at fast_hot only, where leakage is highest. Each switched rail carries 20 pF of decoupling on chip.
+The energy is the listen power times the enable-to-ready time, both from the ``wake`` bench in the CI run of commit 4f3bec3. In sleep the headers cut all blocks and the controller, and ``vdd`` carries only the leakage of the headers and the always-on gates. Sleep current is run at fast_hot only, where leakage is highest. Each switched rail carries 20 pF of decoupling on chip.
 
 Coil
 ~~~~
@@ -539,7 +537,7 @@ The following are not covered or do not meet their rows:
 
 - There is no image rejection. The image at 840.3 MHz reaches the IF with the same gain as the channel, and the noise figure includes its noise. Any rejection must come from a filter on the board.
 - The IF noise bandwidth is 32.7 MHz at tt and 40.2 MHz at fast_hot against the project's 28 MHz. Each IF pole follows an rppd resistor times a cap_cmim capacitor, which move together by about 1.5 times between the wcs and bcs corners, and three recorded attempts did not close it. The row stands unmet in ``signoff/pending``.
-- At the crossed corners the conversion gain spans 64.2 dB (fast_hot_low) to 73.0 dB (fast_cold_wcs) in the CI run before (the CI run of c1fa71c gave no figure, because its runs at low priority reached their time-out) against the window of 66.5 to 69.5 dB, and the noise bandwidth reaches 37.9 MHz at slow_cold_bcs (``signoff/crossed.toml`` in the CI run of commit c1fa71c). Both rows stand unmet in ``signoff/pending``.
+- The conversion gain spans 65.8 to 69.1 dB at the locked corners and 64.1 dB (fast_hot_low) to 71.6 dB (fast_cold_wcs) at the crossed corners, against the project's window of 66.5 to 69.5 dB, and the noise bandwidth reaches 37.9 MHz at slow_cold_bcs (``signoff/crossed.toml`` in the CI run of commit 4f3bec3). These rows stand unmet in ``signoff/pending``.
 - At slow_hot and fast_hot_low (105 C, 1.08 V) the strapped code 0001 decides high with no input, so the receiver gives false marks there. The trip of the lowest codes is the difference of an offset that follows ``vdd_det`` and a current-ratio term that follows temperature, and at these two crossings it falls to zero. The row stands unmet in ``signoff/pending``. The model is run at the locked corners only, so its rates at the crossings are not known.
 - The whole-circuit ``wake`` bench was run at the three locked corners only. The crossed corners were run with the short block benches and the array rows, and mismatch with 10 samples of the detector, the divider and the model.
 - Apart from the controller routed by the flow, only the VCO core is drawn. The other blocks, the top level and the coil have no layout.

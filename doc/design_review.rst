@@ -36,7 +36,7 @@ Before design work the architecture was checked against concrete cases worked by
      - High
      - The whole circuit is held near 170 MOS, the run saves only what it measures, the maximum step stays at 25 ps, and no planted fault aims at a ``wake`` row.
      - Every ``wake`` run prints its steps, iterations and CPU time in its log.
-     - ``wake`` needs 1.39 to 1.67 million Newton iterations per corner with 162 MOS and 14 varactors, the VCO core extracted. That was 2,778 to 3,175 s of analysis time in the CI run before the model, and 3,849 to 4,558 s in the CI run of c1fa71c, where every core was busy for most of the run.
+     - ``wake`` needs 1.39 to 1.67 million Newton iterations per corner with 162 MOS and 14 varactors, the VCO core extracted. That was 2,778 to 3,175 s of analysis time in the CI run before the model, and 3,849 to 4,558 s in the CI run of c1fa71c, where every core was busy for most of the run. At reltol 1e-3 the CI run of 4f3bec3 needed 1.30 to 1.36 million iterations and 3,910 to 4,072 s.
    * - The detection margin at an NF of 18 dB was too thin.
      - Medium
      - The design targets an NF of 15 dB and an IF response flat from 4 to 24 MHz with a noise bandwidth under 28 MHz.
@@ -101,7 +101,7 @@ Before design work the architecture was checked against concrete cases worked by
      - High
      - Every bench has a CPU budget, the model skips its LO chain run in mismatch samples, and all of CI must stay under 450 CPU-minutes and 75 minutes on 8 cores.
      - Each bench's CPU time from the last CI run, in the README.
-     - Open. The CI run of c1fa71c took 91.6 minutes and 499 CPU-minutes on 8 cores, over both limits, and the README gives each bench's share as wall time. The model misses its budget of 30 minutes a corner and 6 a sample in wall time. CI misses the 30-minute aim and cannot run on 2 cores within 120 minutes.
+     - Open after three recorded attempts. The CI runs of c1fa71c, 851b53c and 4f3bec3 took 91.6, 87.0 and 74.7 minutes (the last did not complete) and 499, 474 and 475 CPU-minutes on 8 cores, over the limits, and the README gives each bench's CPU time. The three ``wake`` runs take 64 to 76 minutes each when every core is busy, against 42 to 51 on an idle machine. CI misses the 30-minute aim and cannot run on 2 cores within 120 minutes.
    * - The divider's mismatch row would run where the LO swing is largest.
      - Medium
      - The divider's mismatch row runs at slow_cold, where the swing is lowest.
@@ -111,7 +111,7 @@ Before design work the architecture was checked against concrete cases worked by
      - High
      - The LNA device left triode through a PMOS bleed that carries a third of its current, and an RC section at the IF amplifier's input keeps the LO off the first IF pair. The gain window holds at the locked corners but not at the crossings, and the noise bandwidth is open (case 11). The model chooses the strapped code.
      - Project rows on the ``noise`` bench's conversion gain and the ``ifamp`` bench's noise bandwidth at every corner, and the model's rows.
-     - Mended at the locked corners: the gain is 67.2 to 68.9 dB, and with code 0001 strapped the decision trip is 0.43 to 0.55 of the -70 dBm envelope there, so the model's rows are met at every locked corner and mismatch sample. The gain window over the crossings is pending.
+     - The model's rows are met at every locked corner and mismatch sample with code 0001 strapped. The gain window is not: with the ``noise`` bench's image-side tone moved away from the signal, the gain is 65.8 to 69.1 dB at the locked corners and 64.1 to 71.6 dB over the crossings, and both rows are pending.
 
 Suggestions not taken
 ---------------------

@@ -48,32 +48,32 @@ The receiver downconverts the channel to a 14 MHz IF with the LO at 854.3 MHz. I
 
 ## Results
 
-Every figure below was printed by `signoff run` in the CI run of commit c1fa71c ('Model of errors and noise, controller bench and flow, threshold strapped to 0001'), `.ci/run` on a clean clone on a machine with 8 cores. The corners are tt (27 C, 1.2 V), slow_cold (ss, -40 C, 1.08 V, passives wcs) and fast_hot (ff, 105 C, 1.32 V, passives bcs). The VCO core is drawn, and every bench that holds it simulates the netlist extracted from its layout, with its varactors added back from their drawn terminals. Every other block is simulated as its schematic, with the kit's junction areas and estimated wire loads. Rows of the model are computed by the model from its own block runs at that corner. The source column says which. The datasheet for users of the block, with its curves, is `doc/datasheet.rst`.
+Every figure below was printed by `signoff run` in the CI run of commit 4f3bec3 ('Array and vco benches back to 80 ns a code; LO chain runs at reltol 1e-3; short configurations at nice 19'), `.ci/run` on a clean clone on a machine with 8 cores, except the model's rows. In that run the model's detector run stopped at fast_hot with a time step too small, so the model's rows come from `signoff sim signoff/talwake.toml model` on the next commit, which integrates that deck with the trapezoidal method (note 'Detector run stopped at a comparator edge'). The corners are tt (27 C, 1.2 V), slow_cold (ss, -40 C, 1.08 V, passives wcs) and fast_hot (ff, 105 C, 1.32 V, passives bcs). The VCO core is drawn, and every bench that holds it simulates the netlist extracted from its layout, with its varactors added back from their drawn terminals. Every other block is simulated as its schematic, with the kit's junction areas and estimated wire loads. Rows of the model are computed by the model from its own block runs at that corner. The source column says which. The datasheet for users of the block, with its curves, is `doc/datasheet.rst`.
 
 | Row | Limit | tt | slow_cold | fast_hot | Bench | Source |
 |---|---|---|---|---|---|---|
 | Enable to ready, whole circuit | at most 10 us (stretch 7 us) | 6.03 us | 6.09 us | 6.03 us | `wake` | extracted core |
-| LO after calibration, distance from 854.3 MHz | at most 12 MHz | 0.93 MHz (code 7) | 2.39 MHz (code 9) | 3.42 MHz (code 5) | `wake` | extracted core |
+| LO after calibration, distance from 854.3 MHz | at most 12 MHz | 0.91 MHz (code 7) | 2.39 MHz (code 9) | 3.37 MHz (code 5) | `wake` | extracted core |
 | 101 pattern at -50 dBm detected after wake and calibration | detected | yes | yes | yes | `wake` | extracted core |
 | Listen power | at most 8.6 mW at tt | 6.07 mW | 3.14 mW | 10.89 mW | `wake` | extracted core |
 | Lowest LO over the 16 codes, receiver's LO chain | at most 840 MHz | 813.5 MHz | 817.9 MHz | 811.1 MHz | `array` | extracted core |
-| Highest LO over the 16 codes, receiver's LO chain | at least 870 MHz | 896.4 MHz | 911.0 MHz | 883.8 MHz | `array` | extracted core |
+| Highest LO over the 16 codes, receiver's LO chain | at least 870 MHz | 896.3 MHz | 911.0 MHz | 883.7 MHz | `array` | extracted core |
 | Largest step between adjacent codes, receiver's LO chain | at most 8 MHz | 6.34 MHz | 7.16 MHz | 5.67 MHz | `array` | extracted core |
-| Lowest, highest LO and largest step, core alone | 840, 870, 8 MHz | 815.5, 899.2, 6.41 MHz | 819.4, 913.0, 7.30 MHz | 813.7, 887.1, 5.76 MHz | `vco` | extracted core |
-| Noise figure with image noise (estimate) | at most 18 dB | 11.1 dB | 10.9 dB | 12.1 dB | `noise` | extracted core |
+| Lowest, highest LO and largest step, core alone | 840, 870, 8 MHz | 815.5, 899.2, 6.41 MHz | 819.3, 913.0, 7.30 MHz | 813.6, 887.1, 5.76 MHz | `vco` | extracted core |
+| Noise figure with image noise (estimate) | at most 18 dB | 11.2 dB | 11.3 dB | 12.2 dB | `noise` | extracted core |
 | Sleep current | at most 2 uA at fast_hot | | | 0.31 uA | `sleep` | extracted core |
-| Missed marks at -70 dBm and 1 Mb/s | at most 1e-3 | 2.3e-27 | 3.0e-10 | 2.5e-15 | `model` | model |
-| False marks per ms of noise | at most 1e-3 | 8.2e-36 | 6.3e-97 | 1.3e-11 | `model` | model |
-| Missed and false marks, worst of 10 mismatch samples at tt | at most 1e-3 | 7.8e-5 and 5.6e-24 | | | `model` | model |
+| Missed marks at -70 dBm and 1 Mb/s | at most 1e-3 | 6.7e-33 | 1.8e-6 | 2.0e-17 | `model` | model |
+| False marks per ms of noise | at most 1e-3 | 2.7e-37 | 1.3e-105 | 3.3e-9 | `model` | model |
+| Missed and false marks, worst of 10 mismatch samples at tt | at most 1e-3 | 2.4e-6 and 8.8e-24 | | | `model` | model |
 | 10-mark burst at -70 dBm detected | detected | yes | yes | yes | `model` | model |
-| Model's LO at the code that the LO chain selects, against that chain | at most 3 MHz | 0.008 MHz (code 7) | 0.027 MHz (code 9) | 0.001 MHz (code 5) | `model` | model and extracted core |
-| Sensitivity (stretch) | at most -75 dBm | -74.2 dBm, unmet | -72.2 dBm, unmet | -73.4 dBm, unmet | `model` | model |
+| Model's LO at the code that the LO chain selects, against that chain | at most 3 MHz | 0.006 MHz (code 7) | 0.005 MHz (code 9) | 0.001 MHz (code 5) | `model` | model and extracted core |
+| Sensitivity (stretch) | at most -75 dBm | -74.7 dBm, unmet | -71.6 dBm, unmet | -74.2 dBm, unmet | `model` | model |
 | Enable to bias and VCO amplitude within 10% | at most 0.5 us | 0.22 us | 0.34 us | 0.18 us | `startup` | extracted core |
 | Offset loop phase margin | at least 45 deg | 105.1 deg | 104.4 deg | 105.2 deg | `ifamp` | schematic |
 | Controller bench failures, and unknown outputs after reset | none | 0 and 0, no corner | | | `logic` | RTL in Icarus |
 | Controller setup and hold slack, slow and fast Liberty with a 5% derate | at least 0 | 1.867 ns and 0.060 ns, the worse corner of each | | | `flow` | routed controller |
 | Controller routing, antenna and electrical rule violations | none | 0 | | | `flow` | routed controller |
-| Conversion gain from `rf_in` to the IF output | 66.5 to 69.5 dB (own) | 68.9 dB | 67.4 dB | 67.2 dB | `noise` | extracted core |
+| Conversion gain from `rf_in` to the IF output | 66.5 to 69.5 dB (own) | 69.1 dB | 65.8 dB, unmet | 67.1 dB | `noise` | extracted core |
 | IF lower and upper -3 dB edges | at most 2 MHz, at least 26 MHz (own) | 1.38, 32.4 MHz | 1.11, 26.7 MHz | 1.69, 38.9 MHz | `ifamp` | schematic |
 | IF noise bandwidth | at most 28 MHz (own) | 32.7 MHz, unmet | 26.5 MHz | 40.2 MHz, unmet | `ifamp` | schematic |
 | Input reflection at 868.3 MHz | at most -10 dB (own) | -23.1 dB | -17.1 dB | -25.7 dB | `frontend` | extracted core |
@@ -84,7 +84,7 @@ Every figure below was printed by `signoff run` in the CI run of commit c1fa71c 
 
 The flow's slack at each corner is 1.867 ns (slow) and 3.094 ns (fast) for setup and 0.213 ns (slow) and 0.060 ns (fast) for hold. The listen power limit holds at the typical corner only. At fast_hot the bias reference gives 1.6 times its typical unit current, and every block follows it. The `rewake` bench clocks the controller from a bench source in place of the divider and holds no VCO.
 
-The IF noise bandwidth misses 28 MHz at tt and fast_hot, because every pole of the IF passband follows an rppd resistor times a cap_cmim capacitor, which move together by about 1.5 times between the wcs and bcs corners while the upper edge must stay at 26 MHz or above. Three recorded attempts are in the note 'IF noise bandwidth against the resistor and capacitor corners'. The row stands in `signoff/pending` with its figures.
+The conversion gain misses its window at slow_cold. The `noise` bench read it 1.6 dB high there until its image-side tone was moved from 1 MHz to 6 MHz away from the signal (note 'Image-side tone leaking into the conversion gain'), and the gain follows the bias current and temperature, as the crossed corners show. The IF noise bandwidth misses 28 MHz at tt and fast_hot, because every pole of the IF passband follows an rppd resistor times a cap_cmim capacitor, which move together by about 1.5 times between the wcs and bcs corners while the upper edge must stay at 26 MHz or above. Three recorded attempts are in the note 'IF noise bandwidth against the resistor and capacitor corners'. The row stands in `signoff/pending` with its figures.
 
 ### Drawn core
 
@@ -92,7 +92,7 @@ The IF noise bandwidth misses 28 MHz at tt and fast_hot, because every pole of t
 
 ### Crossed corners
 
-The array's ends are decided at the crossed corners, where the varactor oxide and the cmim corners move the same way. `signoff/crossed.toml` runs the drawn core alone there in CI with its ends held 3 MHz inside the specification's:
+The array's ends are decided at the crossed corners, where the varactor oxide and the cmim corners move the same way. `signoff/crossed.toml` runs the drawn core alone there in CI with its ends held 3 MHz inside the specification's. The table gives the CI run of c1fa71c, because in that of 4f3bec3 the short configurations ran at nice 19 and three of these runs were stopped at their time-out before they got any CPU:
 
 | Crossing | Code 15 | Code 0 | Largest step |
 |---|---|---|---|
@@ -102,7 +102,7 @@ The array's ends are decided at the crossed corners, where the varactor oxide an
 | fast_hot_low (ff, 105 C, 1.08 V, bcs) | 822.3 MHz | 897.9 MHz | 5.89 MHz |
 | fast_cold_wcs (ff, -40 C, 1.32 V, wcs) | 789.8 MHz | 874.2 MHz | 6.51 MHz |
 
-The same configuration holds the cases that fail at the crossings, and each stands in `signoff/pending`. The noise bandwidth was 37.9, 26.7, 27.8, 37.7 and 28.6 MHz at the five crossings in the order of the table. The conversion gain has no figure from the CI run of c1fa71c: that run started the short configurations beside `talwake` at low priority, and their five `noise` runs got so little CPU that signoff stopped each at its 30-minute time-out. The bench now has a 90-minute time-out, which no CI run has tried yet. The last figures, from the CI run before, spanned 64.2 dB (fast_hot_low) to 73.0 dB (fast_cold_wcs) against the 3 dB window of the locked corners. The detector at the strapped code 0001 read 1, 0, 1 at slow_cold_bcs, fast_hot_wcs and fast_cold_wcs with decision trips of 141, 111 and 181 mV, and decided high with no input at slow_hot and fast_hot_low. The other blocks' short benches at the crossings are recorded in `doc/crossed.rst`.
+The same configuration holds the cases that fail at the crossings, and each stands in `signoff/pending`. The noise bandwidth was 37.9, 26.7, 27.8, 37.7 and 28.6 MHz at the five crossings in the order of the table. The conversion gain was 65.2, 67.2, 68.5, 64.1 and 71.6 dB at the five crossings in the CI run of 4f3bec3, against the 3 dB window of 66.5 to 69.5 dB, which the locked corners no longer hold either (65.8 to 69.1 dB). The detector at the strapped code 0001 read 1, 0, 1 at slow_cold_bcs, fast_hot_wcs and fast_cold_wcs with decision trips of 141, 111 and 181 mV, and decided high with no input at slow_hot and fast_hot_low. The other blocks' short benches at the crossings are recorded in `doc/crossed.rst`.
 
 ### Detection and the strapped threshold
 
@@ -110,9 +110,9 @@ The detector compares a peak follower of the IF output against a replica whose o
 
 | Corner | Envelope at -70 dBm | Decision trip | Trip over envelope | Noise sigma | Averaged samples | Window of a -70 dBm mark |
 |---|---|---|---|---|---|---|
-| tt | 302 mV | 129 mV | 0.43 | 28.3 mV | 11.7 | 0.07 to 1.26 us |
-| slow_cold | 248 mV | 136 mV | 0.55 | 21.2 mV | 13.6 | 0.17 to 1.28 us |
-| fast_hot | 233 mV | 104 mV | 0.45 | 27.7 mV | 6.8 | 0.04 to 1.17 us |
+| tt | 314 mV | 129 mV | 0.41 | 28.3 mV | 12.3 | 0.07 to 1.27 us |
+| slow_cold | 232 mV | 136 mV | 0.58 | 20.5 mV | 13.6 | 0.18 to 1.26 us |
+| fast_hot | 233 mV | 98 mV | 0.42 | 27.7 mV | 6.6 | 0.04 to 1.19 us |
 
 The envelope is the model's: the available power of the 50 ohm source, times the gain from that power to the IF output, times the IF response at the channel's IF. The trip is the comparator's, untrimmed, from the model's own detector run. At the hot crossings at 1.08 V (slow_hot and fast_hot_low) the trip of code 0001 falls to zero and the detector decides high with no input. That row of `signoff/crossed.toml` is pending, because the offset follows `vdd_det` while the followers' current ratio follows n Ut, and neither strap nor resistor fixes both ends.
 
@@ -134,19 +134,19 @@ The detector is taken as the mean square of N independent envelope samples, with
 
 A unit test compares the closed form with a seeded Monte Carlo of a linear envelope through a first-order filter of the same memory. There the closed form is on the safe side for false marks and reads misses low by two to four times, which the rates below leave room for. In mismatch samples the per-code transients and the LO chain run are skipped, the IF is taken at 14 MHz moved by the LO error budget of 10.7 MHz to its worse side (24.7 MHz at tt), and the detector run stops after the ramp and the -70 dBm mark. The log says so.
 
-The model's inputs at each corner in the CI run:
+The model's inputs at each corner, from its run on the commit after 4f3bec3:
 
 | Corner | Selected code (chain's) | LO error | Gain from available power | IF | Noise density at the IF output | Noise bandwidth | Detector tau |
 |---|---|---|---|---|---|---|---|
-| tt | 7 (7) | 0.36 MHz | 69.6 dB | 13.6 MHz | 4.72 uV/rtHz | 35.8 MHz | 163 ns |
-| slow_cold | 8 (9) | 3.79 MHz | 67.5 dB | 10.2 MHz | 3.83 uV/rtHz | 30.8 MHz | 221 ns |
-| fast_hot | 5 (5) | 2.99 MHz | 67.2 dB | 11.0 MHz | 4.26 uV/rtHz | 42.2 MHz | 81 ns |
+| tt | 7 (7) | 5.69 MHz | 69.6 dB | 8.3 MHz | 4.73 uV/rtHz | 35.8 MHz | 171 ns |
+| slow_cold | 8 (9) | 3.79 MHz | 66.9 dB | 10.2 MHz | 3.69 uV/rtHz | 30.8 MHz | 221 ns |
+| fast_hot | 5 (5) | 2.94 MHz | 67.2 dB | 11.1 MHz | 4.26 uV/rtHz | 42.2 MHz | 79 ns |
 
-The per-code LO of each corner is in the `array` row above and in the curve of the datasheet. At slow_cold the model's most likely code is 8 and the controller on transistors selected 9, both within one count. The model's LO error is the largest over the codes that the count's uncertainty allows, and the `wake` bench measured 0.93, 2.39 and 3.42 MHz. Misses at other levels of the sweep at tt are 0.21 at -76 dBm and 2.3e-5 at -73 dBm, which sets the sensitivity of -74.2 dBm.
+The per-code LO of each corner is in the `array` row above and in the curve of the datasheet. At slow_cold the model's most likely code is 8 and the controller on transistors selected 9, both within one count. The model's LO error is the largest over the codes that the count's uncertainty allows. At tt code 7 lies 0.34 MHz above the target, near a count boundary, so code 6 is possible too and sets the error and the IF. The `wake` bench measured 0.91, 2.39 and 3.37 MHz. Misses at other levels of the sweep at tt are 0.16 at -76 dBm and 1.1e-6 at -73 dBm, which sets the sensitivity of -74.7 dBm.
 
 ### Mismatch
 
-Three rows of the project's own and the model's two mismatch rows run ten fixed-seed samples each. At tt, with the comparator, followers, replica and threshold DAC mismatched as separate instances, the detector read 1, 0, 1 in every sample. Its trip against the replica was 121 to 133 mV, and the decision trip, with the comparator's offset, 116 to 146 mV with a standard deviation of 9.1 mV. In the model's samples the gain from available power spread from 68.1 to 70.5 dB and the decision trip from 111 to 142 mV. The worst sample (7) had 68.3 dB of gain and a 136 mV trip, 0.61 of its 223 mV envelope at a 24.7 MHz IF, and missed 7.8e-5 of its marks. At slow_cold, where the LO swing is lowest, the divider gave a quarter of the LO at codes 0 and 15 in every sample.
+Three rows of the project's own and the model's two mismatch rows run ten fixed-seed samples each. At tt, with the comparator, followers, replica and threshold DAC mismatched as separate instances, the detector read 1, 0, 1 in every sample. Its trip against the replica was 121 to 133 mV, and the decision trip, with the comparator's offset, 116 to 146 mV with a standard deviation of 9.1 mV. In the model's samples the gain from available power spread from 68.2 to 70.3 dB and the decision trip from 111 to 142 mV. The worst sample (8) had 69.0 dB of gain and a 142 mV trip, 0.59 of its 242 mV envelope at a 24.7 MHz IF, and missed 2.4e-6 of its marks. At slow_cold, where the LO swing is lowest, the divider gave a quarter of the LO at codes 0 and 15 in every sample.
 
 ### Controller bench and flow
 
@@ -160,33 +160,39 @@ The `wake` bench holds the whole receiver on transistors: 162 MOS and 14 varacto
 
 | Corner | Accepted steps | Rejected steps | Newton iterations | Analysis time |
 |---|---|---|---|---|
-| tt | 412,482 | 11,998 | 1,506,901 | 4,085 s |
-| slow_cold | 406,082 | 63 | 1,393,051 | 3,849 s |
-| fast_hot | 425,315 | 25,336 | 1,669,868 | 4,558 s |
+| tt | 406,025 | 0 | 1,352,614 | 3,985 s |
+| slow_cold | 406,025 | 0 | 1,300,958 | 3,910 s |
+| fast_hot | 406,025 | 0 | 1,364,189 | 4,072 s |
 
-The steps and iterations are those of the CI run before within 1%, but the analysis time rose by 28 to 44% (from 2,778 to 3,175 s), which is about 16 us of CPU for each device and Newton iteration against 11 us. The same `wake` deck at tt, run alone while the model ran on six other cores, took 3,685 s. The 8 cores of this machine give each process less when all of them are busy, and in this CI run the model, the flow and the short configurations kept every core busy for most of the three `wake` runs.
+These are the CI run of 4f3bec3, with reltol 1e-3 (note 'Tolerance of the lo chain runs'). With reltol 1e-4 the CI run of c1fa71c needed 1.39 to 1.67 million iterations and rejected up to 25,336 steps, in 3,849 to 4,558 s. Every step is at the 25 ps maximum. The same deck at tt took 3,685 s with the model running on six other cores, and about 2,800 s in the first CI run, when little else ran beside it.
 
 ### Cost of CI
 
-The CI run of c1fa71c, `.ci/run` on a clean clone with an empty HOME, exited 0 after 91.6 minutes of wall time and 499 CPU-minutes (user and system time of every process it started, from `/usr/bin/time`) on 8 cores. Both miss the limits of 75 minutes and 450 CPU-minutes, and the miss stands in `signoff/pending`. The sampler that read each process's CPU time from /proc stopped after its first reading in this run, so the table gives each bench's wall time, summed over its runs. Every run is one thread, so its wall time bounds its CPU time from above, and the runs of `crossed` and `vco` ran at low priority beside `talwake`, so their wall times are mostly waiting.
+Three CI runs on this machine's 8 cores measured the cost, each `.ci/run` on a clean clone with an empty HOME under `/usr/bin/time`. None meets the limits of 75 minutes and 450 CPU-minutes, and the miss stands in `signoff/pending`.
 
-| Configuration | Bench | Runs | Wall minutes, summed |
+| CI run | Wall minutes | CPU-minutes | Change before it |
 |---|---|---|---|
-| `talwake` | `wake` | 3 | 208.5 (68.2 tt, 64.2 slow_cold, 76.1 fast_hot) |
-| `talwake` | `model` | 3 corners and 10 samples | 173.4 (30.5 to 34.2 a corner, 6.4 to 8.0 a sample) |
-| `talwake` | `noise` | 3 | 31.9 |
-| `talwake` | `array` | 3 | 16.3 |
-| `talwake` | `frontend` | 3 | 13.3 |
-| `talwake` | `startup` | 3 | 12.2 |
-| `talwake` | `detector` | 3 corners and 10 samples | 10.6 |
-| `talwake` | `divider` | 10 samples | 10.0 |
-| `talwake` | `flow` | 1 | 4.6 (5.6 CPU-minutes, from the bench's own count) |
-| `talwake` | `rewake`, `sleep`, `power`, `bias`, `ifamp`, `logic` | 3, 1, 3, 3, 3, 1 | 5.3 |
-| `talwake` | the three planted faults | 3 | 13.3 (the DAC fault's `make model-rates`, clean and patched, nearly all of it) |
-| `crossed` | `noise`, `vco`, `detector`, `ifamp` | 5 each | 236.2, at low priority |
-| `vco` | `vco`, DRC, LVS, layout fault | | 66.9 for `vco`, at low priority |
+| c1fa71c | 91.6 | 499 | |
+| 851b53c | 87.0 | 474, of which about 15 were other runs on the machine in its last minutes | one noise transient with a 0.5 us window, array and `vco` benches at 55 ns a code (their step row then failed at slow_cold and the timing was taken back) |
+| 4f3bec3 | 74.7, not complete | 475, of which about 10 were other runs | the LO chain runs at reltol 1e-3, the short configurations at nice 19 |
 
-The `model` bench misses its budget of 30 CPU-minutes a corner and 6 a sample in wall time, and its CPU time was not read. Its parts at tt, run while designing on a busy machine, were about 3 CPU-minutes for the per-code LO, 5.5 for the front end, 1.6 for the detector and 17.7 for the LO chain. The `wake` runs needed the same steps and iterations as in the CI run before, but 28 to 44% more CPU time, because every core was busy for most of their hour. The fault phase runs after the rows and took 13.3 minutes. A machine with 2 cores cannot run this CI within CI's 120 minutes.
+The run of 4f3bec3 did not complete. Its rows took 68 minutes, but three `vco` runs of `signoff/crossed.toml` got no CPU at nice 19 and reached their time-out, the model stopped at fast_hot (note 'Detector run stopped at a comparator edge'), and the fault phase was cut short when runs for that fix were started on the same machine. The table gives its CPU time by bench, from a sampler that read each process's time from /proc every 2 seconds.
+
+| Configuration | Bench | Runs | CPU-minutes |
+|---|---|---|---|
+| `talwake` | `wake` | 3 | 191.0 (the three ran 66 to 70 minutes each) |
+| `talwake` | `model` | 3 corners and 10 samples, fast_hot stopped before its LO chain run | 139.9 (LO chain 19.8 at tt and 18.6 at slow_cold, per-code LO 4.0 to 4.4, front end 5.1 to 5.8 a run, detector 2.0 a corner) |
+| `talwake` | `frontend` | 3 | 16.7 |
+| `talwake` | `noise` | 3 | 14.6 |
+| `talwake` | `startup` | 3 | 13.2 |
+| `talwake` | `detector` | 3 corners and 10 samples | 12.4 |
+| `talwake` | `array` | 3 | 12.0 |
+| `talwake` | `divider` | 10 samples | 11.5 |
+| `talwake` | `rewake`, `sleep`, `power`, `bias`, `ifamp` | 3, 1, 3, 3, 3 | 5.2 |
+| `crossed` | `noise`, `vco`, `detector`, `ifamp` | 5 each, three `vco` runs stopped | 23.2, 5.3, 4.0, 0.0 |
+| `vco` | `vco` | 3 | 5.8 |
+
+The `wake` deck needs 42 to 51 minutes a corner on an idle machine, and 64 to 76 in CI, because each process gets about two thirds of its speed when all 8 cores are busy (eight copies of one short deck took 22 s each against 15 s for one alone). The model's mismatch samples cost 5 to 6 CPU-minutes each and its corners about 30, at the limit of the plan's budgets. The fault phase runs after the rows and takes about 10 minutes, nearly all of it the DAC fault's `make model-rates`, clean and then patched. The limits hold only if the rest of CI shrinks by about half.
 
 ## Building and testing
 
