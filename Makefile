@@ -98,8 +98,7 @@ test:
 	python3 -m pytest -q tests
 
 # only SIGNOFF PASS is signed off; SIGNOFF OPEN means every failure is on signoff/pending
-# the short configurations run beside talwake at low priority, three runs each at a time, so
-# that they take the cores that its benches leave idle without crowding its three wake runs
+# the short configurations run beside talwake at low priority, three runs each at a time
 SHORT_JOBS ?= 3
 SHORT_CONFIGS := $(filter-out signoff/talwake.toml,$(CONFIGS))
 check: build test

@@ -30,8 +30,7 @@ vcode2 code2 0 pwl(0 0 570n 0 570.1n {vdd} 890n {vdd} 890.1n 0 1210n 0 1210.1n {
 vcode3 code3 0 pwl(0 0 890n 0 890.1n {vdd})
 
 * a longer step makes the simulated lo several mhz low
-* reltol 1e-3 (ngspice's default): with the 25 ps maximum step the lo moves by at most
-* 0.06 MHz against 1e-4, and the run takes about a third less cpu (note 'Tolerance of the lo chain runs')
+* reltol 1e-3 moves the lo by under 0.1 MHz (note 'Tolerance of the lo chain runs')
 .option method=trap reltol=1e-3
 
 .control

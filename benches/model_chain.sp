@@ -27,8 +27,7 @@ xcontroller ref_clk rst_n lo_div4 0 vdd_dig vdd_dig 0 vdd_dig 0 vdd_dig vdd_dig 
 + code3 code2 code1 code0 comp_clk ready mark talwake_ctrl
 cready ready 0 50f
 
-* reltol 1e-3 (ngspice's default): with the 25 ps maximum step the lo moves by at most
-* 0.06 MHz against 1e-4, and the run takes about a third less cpu (note 'Tolerance of the lo chain runs')
+* reltol 1e-3 moves the lo by under 0.1 MHz (note 'Tolerance of the lo chain runs')
 .option method=trap reltol=1e-3
 * the bridges would cut trtol to 1, which halved the mean step of the lo chain run
 .option xtrtol=7

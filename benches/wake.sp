@@ -27,8 +27,7 @@ xdut vdd 0 rf_in ref_clk enable vdd vdd 0 vdd 0 vdd vdd 0
 cready ready 0 50f
 cmark mark 0 50f
 
-* reltol 1e-3 (ngspice's default): with the 25 ps maximum step the lo moves by at most
-* 0.06 MHz against 1e-4, and the run takes about a third less cpu (note 'Tolerance of the lo chain runs')
+* reltol 1e-3 moves the lo by under 0.1 MHz (note 'Tolerance of the lo chain runs')
 .option method=trap reltol=1e-3
 * the bridges would cut trtol to 1, which halved the mean step of the lo chain run
 .option xtrtol=7
