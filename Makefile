@@ -63,7 +63,7 @@ wake: build
 
 # each block's shortest bench once at every crossing, outside CI, four runs at a time
 CROSSINGS := slow_cold_bcs slow_hot fast_hot_wcs fast_hot_low fast_cold_wcs
-CROSSED_BENCHES := vco array frontend noise ifamp detector divider bias power sleep startup
+CROSSED_BENCHES := vco array noise ifamp detector divider bias power sleep startup
 .PHONY: crossed
 crossed: build
 	@rm -rf build/crossed && mkdir -p build/crossed
@@ -98,18 +98,20 @@ test:
 	python3 -m pytest -q tests
 
 # only SIGNOFF PASS is signed off; SIGNOFF OPEN means every failure is on signoff/pending
-# the short configurations run beside talwake at low priority, three runs each at a time
-SHORT_JOBS ?= 3
+# talwake takes all cores but one and the short configurations run one after another on that
+# one, so no run waits for a core (note 'Crossed-corner runs starved at low priority')
+CORES ?= $(shell nproc)
+MAIN_JOBS := $(shell expr $(CORES) - 1 \| 1)
 SHORT_CONFIGS := $(filter-out signoff/talwake.toml,$(CONFIGS))
 check: build test
 	@rm -f build/signoff-*.log
 	@for config in $(SHORT_CONFIGS); do \
-	  nice -n 10 signoff run -j $(SHORT_JOBS) $$config >build/signoff-$$(basename $$config .toml).log 2>&1 & \
-	done; \
-	signoff run signoff/talwake.toml 2>&1 | tee build/signoff-talwake.log; \
+	  signoff run -j 1 $$config >build/signoff-$$(basename $$config .toml).log 2>&1; \
+	done & \
+	signoff run -j $(MAIN_JOBS) signoff/talwake.toml 2>&1 | tee build/signoff-talwake.log; \
 	wait
-	@for config in $(CONFIGS); do \
+	@for config in $(SHORT_CONFIGS); do cat build/signoff-$$(basename $$config .toml).log; done
+	@status=0; for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
-	  [ $$name = talwake ] || cat build/signoff-$$name.log; \
-	  tail -n 1 build/signoff-$$name.log | grep -Eq '^SIGNOFF (PASS|OPEN)( |$$)' || { echo "$$name: no PASS or OPEN verdict"; exit 1; }; \
-	done
+	  tail -n 1 build/signoff-$$name.log | grep -Eq '^SIGNOFF (PASS|OPEN)( |$$)' || { echo "$$name: no PASS or OPEN verdict"; status=1; }; \
+	done; exit $$status

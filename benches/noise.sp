@@ -1,4 +1,4 @@
-talwake receiver noise figure estimate
+talwake receiver noise figure estimate, conversion gain and input match
 * The receiver is a clocked circuit and ngspice has no periodic noise analysis,
 * so nf_db is an estimate: .noise with the mixer switches held at one phase,
 * referred to the input by conversion gains taken from a transient.
@@ -183,6 +183,25 @@ alter rholdn 10
 op
 echo "gate_p_held_v = $&v(xmix.gate_p)"
 echo "gate_n_held_v = $&v(xmix.gate_n)"
+let i_lna_ma = 2000 * (v(sup) - v(vdd_lna))
+let i_mix_ma = 2000 * (v(sup) - v(vdd_mix))
+let i_if_ma = 2000 * (v(sup) - v(vdd_if))
+let i_det_ma = 2000 * (v(sup) - v(vdd_det))
+echo "i_lna_ma = $&i_lna_ma"
+echo "i_mix_ma = $&i_mix_ma"
+echo "i_if_ma = $&i_if_ma"
+echo "i_det_ma = $&i_det_ma"
+
+* input match
+ac lin 1 868.3meg 868.3meg
+let i_in = (v(emf2) - v(rfb)) / 50
+let z_in = v(rf_in) / i_in
+let s11_db = db((z_in - 50) / (z_in + 50))
+let z_in_re = real(z_in)
+let z_in_im = imag(z_in)
+echo "s11_db = $&s11_db"
+echo "z_in_re_ohm = $&z_in_re"
+echo "z_in_im_ohm = $&z_in_im"
 
 * source to gate transfer at the signal and the image
 ac lin 1 $f_noise_sig_value $f_noise_sig_value
