@@ -197,7 +197,7 @@ The figures are given over the three locked corners: tt (tt MOS, 27 C, 1.2 V), s
      - dB
      - at most -10 (project)
      - extracted core
-     - ``frontend``
+     - ``noise``
    * - Conversion gain from ``rf_in`` to the IF output
      - 65.8 (slow_cold, unmet)
      - 69.1

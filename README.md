@@ -48,7 +48,7 @@ The receiver downconverts the channel to a 14 MHz IF with the LO at 854.3 MHz. I
 
 ## Results
 
-Every figure below was printed by `signoff run` in the CI run of commit 4f3bec3 ('Array and vco benches back to 80 ns a code; LO chain runs at reltol 1e-3; short configurations at nice 19'), `.ci/run` on a clean clone on a machine with 8 cores, except the model's rows. In that run the model's detector run stopped at fast_hot with a time step too small, so the model's rows come from `signoff sim signoff/talwake.toml model` on the next commit, which integrates that deck with the trapezoidal method (note 'Detector run stopped at a comparator edge'). The corners are tt (27 C, 1.2 V), slow_cold (ss, -40 C, 1.08 V, passives wcs) and fast_hot (ff, 105 C, 1.32 V, passives bcs). The VCO core is drawn, and every bench that holds it simulates the netlist extracted from its layout, with its varactors added back from their drawn terminals. Every other block is simulated as its schematic, with the kit's junction areas and estimated wire loads. Rows of the model are computed by the model from its own block runs at that corner. The source column says which. The datasheet for users of the block, with its curves, is `doc/datasheet.rst`.
+Every figure below was printed by `signoff run` in the CI run of commit e8dc6bf ('Input match read by the noise bench, the separate front-end transient removed; make check gives each configuration its own cores at normal priority'), `.ci/run` on a clean clone on a machine with 8 cores. The corners are tt (27 C, 1.2 V), slow_cold (ss, -40 C, 1.08 V, passives wcs) and fast_hot (ff, 105 C, 1.32 V, passives bcs). The VCO core is drawn, and every bench that holds it simulates the netlist extracted from its layout, with its varactors added back from their drawn terminals. Every other block is simulated as its schematic, with the kit's junction areas and estimated wire loads. Rows of the model are computed by the model from its own block runs at that corner. The source column says which. The datasheet for users of the block, with its curves, is `doc/datasheet.rst`.
 
 | Row | Limit | tt | slow_cold | fast_hot | Bench | Source |
 |---|---|---|---|---|---|---|
@@ -76,7 +76,7 @@ Every figure below was printed by `signoff run` in the CI run of commit 4f3bec3 
 | Conversion gain from `rf_in` to the IF output | 66.5 to 69.5 dB (own) | 69.1 dB | 65.8 dB, unmet | 67.1 dB | `noise` | extracted core |
 | IF lower and upper -3 dB edges | at most 2 MHz, at least 26 MHz (own) | 1.38, 32.4 MHz | 1.11, 26.7 MHz | 1.69, 38.9 MHz | `ifamp` | schematic |
 | IF noise bandwidth | at most 28 MHz (own) | 32.7 MHz, unmet | 26.5 MHz | 40.2 MHz, unmet | `ifamp` | schematic |
-| Input reflection at 868.3 MHz | at most -10 dB (own) | -23.1 dB | -17.1 dB | -25.7 dB | `frontend` | extracted core |
+| Input reflection at 868.3 MHz | at most -10 dB (own) | -23.1 dB | -17.1 dB | -25.7 dB | `noise` | extracted core |
 | Largest header drop | at most 25 mV (own) | 12.6 mV | 19.6 mV | 10.1 mV | `power` | schematic |
 | Ready fall after enable falls, and recalibration after a 100 ns enable-low pulse | at most 20 ns, at least 5.5 us (own) | 0.65 ns, 5.94 us | 0.93 ns, 5.94 us | 0.46 ns, 6.00 us | `rewake` | schematic, controller |
 | Detector decisions 1, 0, 1 at code 0001 | all read (own) | yes | yes | yes | `detector` | schematic |
@@ -92,17 +92,17 @@ The conversion gain misses its window at slow_cold. The `noise` bench read it 1.
 
 ### Crossed corners
 
-The array's ends are decided at the crossed corners, where the varactor oxide and the cmim corners move the same way. `signoff/crossed.toml` runs the drawn core alone there in CI with its ends held 3 MHz inside the specification's. The table gives the CI run of c1fa71c, because in that of 4f3bec3 the short configurations ran at nice 19 and three of these runs were stopped at their time-out before they got any CPU:
+The array's ends are decided at the crossed corners, where the varactor oxide and the cmim corners move the same way. `signoff/crossed.toml` runs the drawn core alone there in CI with its ends held 3 MHz inside the specification's. The table gives the CI run of e8dc6bf:
 
 | Crossing | Code 15 | Code 0 | Largest step |
 |---|---|---|---|
 | slow_cold_bcs (ss, -40 C, 1.08 V, bcs) | 836.6 MHz | 915.4 MHz | 5.97 MHz |
-| slow_hot (ss, 105 C, 1.08 V, wcs) | 829.1 MHz | 927.2 MHz | 7.64 MHz |
+| slow_hot (ss, 105 C, 1.08 V, wcs) | 829.2 MHz | 927.2 MHz | 7.63 MHz |
 | fast_hot_wcs (ff, 105 C, 1.32 V, wcs) | 797.2 MHz | 884.8 MHz | 6.75 MHz |
 | fast_hot_low (ff, 105 C, 1.08 V, bcs) | 822.3 MHz | 897.9 MHz | 5.89 MHz |
-| fast_cold_wcs (ff, -40 C, 1.32 V, wcs) | 789.8 MHz | 874.2 MHz | 6.51 MHz |
+| fast_cold_wcs (ff, -40 C, 1.32 V, wcs) | 789.8 MHz | 874.0 MHz | 6.48 MHz |
 
-The same configuration holds the cases that fail at the crossings, and each stands in `signoff/pending`. The noise bandwidth was 37.9, 26.7, 27.8, 37.7 and 28.6 MHz at the five crossings in the order of the table. The conversion gain was 65.2, 67.2, 68.5, 64.1 and 71.6 dB at the five crossings in the CI run of 4f3bec3, against the 3 dB window of 66.5 to 69.5 dB, which the locked corners no longer hold either (65.8 to 69.1 dB). The detector at the strapped code 0001 read 1, 0, 1 at slow_cold_bcs, fast_hot_wcs and fast_cold_wcs with decision trips of 141, 111 and 181 mV, and decided high with no input at slow_hot and fast_hot_low. The other blocks' short benches at the crossings are recorded in `doc/crossed.rst`.
+The same configuration holds the cases that fail at the crossings, and each stands in `signoff/pending`. In the same run the noise bandwidth was 37.9, 26.7, 27.8, 37.7 and 28.6 MHz at the five crossings in the order of the table, and the input reflection -23.4, -17.6, -20.1, -24.6 and -22.2 dB. The conversion gain was 65.2, 67.2, 68.5, 64.1 and 71.6 dB, against the 3 dB window of 66.5 to 69.5 dB, which the locked corners no longer hold either (65.8 to 69.1 dB). The detector at the strapped code 0001 read 1, 0, 1 at slow_cold_bcs, fast_hot_wcs and fast_cold_wcs with decision trips of 141, 111 and 181 mV, and decided high with no input at slow_hot and fast_hot_low. The other blocks' short benches at the crossings are recorded in `doc/crossed.rst`.
 
 ### Detection and the strapped threshold
 
@@ -134,7 +134,7 @@ The detector is taken as the mean square of N independent envelope samples, with
 
 A unit test compares the closed form with a seeded Monte Carlo of a linear envelope through a first-order filter of the same memory. There the closed form is on the safe side for false marks and reads misses low by two to four times, which the rates below leave room for. In mismatch samples the per-code transients and the LO chain run are skipped, the IF is taken at 14 MHz moved by the LO error budget of 10.7 MHz to its worse side (24.7 MHz at tt), and the detector run stops after the ramp and the -70 dBm mark. The log says so.
 
-The model's inputs at each corner, from its run on the commit after 4f3bec3:
+The model's inputs at each corner, from the same CI run:
 
 | Corner | Selected code (chain's) | LO error | Gain from available power | IF | Noise density at the IF output | Noise bandwidth | Detector tau |
 |---|---|---|---|---|---|---|---|
@@ -160,43 +160,43 @@ The `wake` bench holds the whole receiver on transistors: 162 MOS and 14 varacto
 
 | Corner | Accepted steps | Rejected steps | Newton iterations | Analysis time |
 |---|---|---|---|---|
-| tt | 406,025 | 0 | 1,352,614 | 3,985 s |
-| slow_cold | 406,025 | 0 | 1,300,958 | 3,910 s |
-| fast_hot | 406,025 | 0 | 1,364,189 | 4,072 s |
+| tt | 406,025 | 0 | 1,352,614 | 1,923 s |
+| slow_cold | 406,025 | 0 | 1,300,958 | 1,883 s |
+| fast_hot | 406,025 | 0 | 1,364,189 | 1,955 s |
 
-These are the CI run of 4f3bec3, with reltol 1e-3 (note 'Tolerance of the lo chain runs'). With reltol 1e-4 the CI run of c1fa71c needed 1.39 to 1.67 million iterations and rejected up to 25,336 steps, in 3,849 to 4,558 s. Every step is at the 25 ps maximum. The same deck at tt took 3,685 s with the model running on six other cores, and about 2,800 s in the first CI run, when little else ran beside it.
+These are the CI run of e8dc6bf, with reltol 1e-3 (note 'Tolerance of the lo chain runs'). Every step is at the 25 ps maximum. The same deck at tt took 1,823 s on this machine with at most three other runs beside it. The CI run of 4f3bec3 needed exactly the same steps and iterations, in 3,910 to 4,072 s.
 
 ### Cost of CI
 
-Three CI runs on this machine's 8 cores measured the cost, each `.ci/run` on a clean clone with an empty HOME under `/usr/bin/time`. None meets the limits of 75 minutes and 450 CPU-minutes, and the miss stands in `signoff/pending`.
+The CI run of e8dc6bf took 39.7 minutes and 246 CPU-minutes on 8 cores, within the aim of 75 minutes and 450 CPU-minutes. The figures are from `/usr/bin/time` over `.ci/run` on a clean clone with an empty HOME. The rows of `talwake` ended after 33 minutes and its fault phase took 6 more. `crossed` took 21 minutes and `vco` 5 minutes on the last core.
 
 | CI run | Wall minutes | CPU-minutes | Change before it |
 |---|---|---|---|
 | c1fa71c | 91.6 | 499 | |
 | 851b53c | 87.0 | 474, of which about 15 were other runs on the machine in its last minutes | one noise transient with a 0.5 us window, array and `vco` benches at 55 ns a code (their step row then failed at slow_cold and the timing was taken back) |
 | 4f3bec3 | 74.7, not complete | 475, of which about 10 were other runs | the LO chain runs at reltol 1e-3, the short configurations at nice 19 |
+| e8dc6bf | 39.7 | 246 | the front-end transient removed, with the input match read by the `noise` bench's AC run, and every configuration on cores of its own at normal priority |
 
-The run of 4f3bec3 did not complete. Its rows took 68 minutes, but three `vco` runs of `signoff/crossed.toml` got no CPU at nice 19 and reached their time-out, the model stopped at fast_hot (note 'Detector run stopped at a comparator edge'), and the fault phase was cut short when runs for that fix were started on the same machine. The table gives its CPU time by bench, from a sampler that read each process's time from /proc every 2 seconds.
+Most of the drop comes from the machine rather than from the change. The three `wake` runs needed exactly the iterations of the run of 4f3bec3 but half its CPU time. This machine runs the `wake` deck at tt in 30.4 CPU-minutes with at most three other runs beside it, against 42 to 51 on the machine of the earlier runs, and it loses about a fifth of each run's speed when every core is busy (eight copies of a 0.7 us piece of `wake` took 1.22 times the CPU of one alone, and fourteen copies no more), against about a third there. On a machine like that one this CI would need roughly twice the CPU-minutes. The change itself removed the `frontend` bench (16.7 CPU-minutes in the run of 4f3bec3) and every wait for a core, so that the crossed runs finish within the default time-out. The table gives this run's CPU time by bench, from a sampler that read each process's time from /proc every 2 seconds.
 
 | Configuration | Bench | Runs | CPU-minutes |
 |---|---|---|---|
-| `talwake` | `wake` | 3 | 191.0 (the three ran 66 to 70 minutes each) |
-| `talwake` | `model` | 3 corners and 10 samples, fast_hot stopped before its LO chain run | 139.9 (LO chain 19.8 at tt and 18.6 at slow_cold, per-code LO 4.0 to 4.4, front end 5.1 to 5.8 a run, detector 2.0 a corner) |
-| `talwake` | `frontend` | 3 | 16.7 |
-| `talwake` | `noise` | 3 | 14.6 |
-| `talwake` | `startup` | 3 | 13.2 |
-| `talwake` | `detector` | 3 corners and 10 samples | 12.4 |
-| `talwake` | `array` | 3 | 12.0 |
-| `talwake` | `divider` | 10 samples | 11.5 |
-| `talwake` | `rewake`, `sleep`, `power`, `bias`, `ifamp` | 3, 1, 3, 3, 3 | 5.2 |
-| `crossed` | `noise`, `vco`, `detector`, `ifamp` | 5 each, three `vco` runs stopped | 23.2, 5.3, 4.0, 0.0 |
-| `vco` | `vco` | 3 | 5.8 |
-
-The `wake` deck needs 42 to 51 minutes a corner on an idle machine, and 64 to 76 in CI, because each process gets about two thirds of its speed when all 8 cores are busy (eight copies of one short deck took 22 s each against 15 s for one alone). The model's mismatch samples cost 5 to 6 CPU-minutes each and its corners about 30, at the limit of the plan's budgets. The fault phase runs after the rows and takes about 10 minutes, nearly all of it the DAC fault's `make model-rates`, clean and then patched. The limits hold only if the rest of CI shrinks by about half.
+| `talwake` | `wake` | 3 | 95.5 (31.2 to 32.4 a corner) |
+| `talwake` | `model` | 3 corners and 10 samples | 75.1 (13.6 to 15.2 a corner, of which the LO chain 8.5 to 9.6, per-code LO 1.9 to 2.5, front end 2.0 to 2.5 and detector 0.9 to 1.1; 2.6 to 3.8 a sample) |
+| `talwake` | `noise` | 3 | 8.4 |
+| `talwake` | `detector` | 3 corners and 10 samples | 7.2 |
+| `talwake` | `array` | 3 | 6.9 |
+| `talwake` | `startup` | 3 | 6.6 |
+| `talwake` | `divider` | 10 samples | 5.5 |
+| `talwake` | `flow` | 1 | 2.4 in OpenROAD |
+| `talwake` | `rewake`, `sleep`, `power`, `bias`, `ifamp`, `logic` | 3, 1, 3, 3, 3, 1 | 3.1 |
+| `talwake` | faults | 3 | 5.6, nearly all of it `make model-rates`, clean and patched |
+| `crossed` | `noise`, `vco`, `detector`, `ifamp` | 5 each | 12.3, 5.5, 2.6, 0.1 |
+| `vco` | `vco` | 3 | 3.2 |
 
 ## Building and testing
 
-`make` netlists the schematics, builds the controller's cosimulation library with `ngspice vlnggen`, draws and extracts the VCO core, and runs the `wake` bench at the typical corner. `make check` runs the unit tests and then `signoff run` on every configuration in `signoff/`, and is the test command that CI runs. It runs `signoff/talwake.toml` in front and the two short configurations beside it at low priority, in the cores that the three `wake` runs leave idle.
+`make` netlists the schematics, builds the controller's cosimulation library with `ngspice vlnggen`, draws and extracts the VCO core, and runs the `wake` bench at the typical corner. `make check` runs the unit tests and then `signoff run` on every configuration in `signoff/`, and is the test command that CI runs. It runs `signoff/talwake.toml` on all cores but one, and the two short configurations one after the other on the last core, all at normal priority, so that no run waits for a core. `CORES=N` sets the number of cores it assumes.
 
 The project needs these tools on the path: xschem, ngspice with XSPICE and d_cosim, Verilator, Icarus Verilog, Magic, KLayout, OpenROAD and Yosys with the OpenROAD-flow-scripts in `$FLOW_HOME` (default `/opt/orfs/flow`), Python 3 with the packages of `requirements.txt` (numpy, scipy, pytest, klayout and matplotlib, the last for the datasheet's curves only), and `signoff`, the sign-off command of this machine. `signoff run` ends with one verdict line, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in `signoff/pending` with its reason, and CI accepts it while the design is incomplete.
 

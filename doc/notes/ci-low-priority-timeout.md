@@ -4,4 +4,4 @@ To use the cores that the three `wake` runs leave idle, `make check` starts `sig
 
 In the CI run of 4f3bec3 the short configurations ran at nice 19 and three runs at a time, to leave the `wake` runs more of the machine. Three crossed `vco` runs then got no CPU at all while `talwake` held every core and reached their 30-minute time-out, so the crossed array rows had no figure and the configuration failed. The `wake` runs were no faster for it. `make check` is back at nice 10, and the crossed `vco`, `ifamp` and `detector` benches have the 90-minute time-out of `noise`.
 
-Neither priority helped, because the cores were shared by more runs than there were cores. `make check` now gives `talwake` all cores but one (`-j 7` on 8 cores) and runs `signoff/crossed.toml` and then `signoff/vco.toml` with `-j 1` on the last one, all at normal priority. No run waits for a core, so the crossed benches are back at the default time-out. On an idle machine the `wake` deck at tt took 1,823 s of CPU for the same 1,352,614 iterations that took 3,985 s in the CI run of 4f3bec3, so most of that run's length was the load on the machine and not the deck.
+Neither priority helped, because the cores were shared by more runs than there were cores. `make check` now gives `talwake` all cores but one (`-j 7` on 8 cores) and runs `signoff/crossed.toml` and then `signoff/vco.toml` with `-j 1` on the last one, all at normal priority. No run waits for a core, so the crossed benches are back at the default time-out. In the CI run of e8dc6bf the `wake` runs took 1,883 to 1,955 s for the same iterations that took 3,910 to 4,072 s in the run of 4f3bec3, and 1,823 s at tt with at most three other runs beside it. This machine is faster than the earlier ones and slows little under its own load, so the scheduling alone does not explain the shorter CI run.
