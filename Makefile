@@ -12,10 +12,21 @@ RTL := rtl/talwake_ctrl.sv rtl/talwake_ctrl_cosim.sv
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
+# the model, the tests, the plots and the layout scripts run in a virtual environment,
+# because a system python may refuse pip install; every python3 below and in signoff's runs is its own
+VENV := build/venv
+PACKAGES := $(VENV)/installed
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+
 .PHONY: all build netlist cosim wake test check
 all: build wake
 
-build: netlist cosim layout
+build: $(PACKAGES) netlist cosim layout
+
+$(PACKAGES): requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/python -m pip install -q -r requirements.txt
+	touch $@
 
 netlist: $(NETLISTS)
 
@@ -41,7 +52,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 .PHONY: layout layout-png
 layout: build/layout/vco.gds build/layout/vco.spice
 
-build/layout/vco.gds: layout/vco.tcl layout/pcells.py layout/finish.py
+build/layout/vco.gds: layout/vco.tcl layout/pcells.py layout/finish.py | $(PACKAGES)
 	@mkdir -p build/layout
 	VCO_GDS=build/layout/vco_magic.gds magic -dnull -noconsole -rcfile $(MAGICRC) layout/vco.tcl </dev/null >build/layout/magic.log 2>&1
 	@grep -q '^wrote build/layout/vco_magic.gds' build/layout/magic.log || { cat build/layout/magic.log; exit 1; }
@@ -94,7 +105,7 @@ model-rates:
 datasheet-plots:
 	python3 doc/plots.py build/signoff/talwake/spec
 
-test:
+test: $(PACKAGES)
 	python3 -m pytest -q tests
 
 # only SIGNOFF PASS is signed off; SIGNOFF OPEN means every failure is on signoff/pending

@@ -196,13 +196,13 @@ Most of the drop comes from the machine rather than from the change. The three `
 
 ## Building and testing
 
-`make` netlists the schematics, builds the controller's cosimulation library with `ngspice vlnggen`, draws and extracts the VCO core, and runs the `wake` bench at the typical corner. `make check` runs the unit tests and then `signoff run` on every configuration in `signoff/`, and is the test command that CI runs. It runs `signoff/talwake.toml` on all cores but one, and the two short configurations one after the other on the last core, all at normal priority, so that no run waits for a core. `CORES=N` sets the number of cores it assumes.
+`make` first installs the Python packages of `requirements.txt` (numpy, scipy, pytest, klayout and matplotlib, the last for the datasheet's curves only) into a virtual environment under `build/venv`, because a system Python may refuse `pip install`, and every Python step of the build, the tests and the benches uses it. It then netlists the schematics, builds the controller's cosimulation library with `ngspice vlnggen`, draws and extracts the VCO core, and runs the `wake` bench at the typical corner. `make check` runs the unit tests and then `signoff run` on every configuration in `signoff/`, and is the test command that CI runs. It runs `signoff/talwake.toml` on all cores but one, and the two short configurations one after the other on the last core, all at normal priority, so that no run waits for a core. `CORES=N` sets the number of cores it assumes.
 
-The project needs these tools on the path: xschem, ngspice with XSPICE and d_cosim, Verilator, Icarus Verilog, Magic, KLayout, OpenROAD and Yosys with the OpenROAD-flow-scripts in `$FLOW_HOME` (default `/opt/orfs/flow`), Python 3 with the packages of `requirements.txt` (numpy, scipy, pytest, klayout and matplotlib, the last for the datasheet's curves only), and `signoff`, the sign-off command of this machine. `signoff run` ends with one verdict line, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in `signoff/pending` with its reason, and CI accepts it while the design is incomplete.
+The project needs these tools on the path: xschem, ngspice with XSPICE and d_cosim, Verilator, Icarus Verilog, Magic, KLayout, OpenROAD and Yosys with the OpenROAD-flow-scripts in `$FLOW_HOME` (default `/opt/orfs/flow`), Python 3 with its `venv` module, and `signoff`, the sign-off command of this machine. `signoff run` ends with one verdict line, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in `signoff/pending` with its reason, and CI accepts it while the design is incomplete.
 
 | Target | Does |
 |---|---|
-| `make build` | netlists in `build/netlist/`, controller library in `build/cosim/`, the drawn core and its extracted netlist in `build/layout/` |
+| `make build` | the Python packages in `build/venv/`, netlists in `build/netlist/`, controller library in `build/cosim/`, the drawn core and its extracted netlist in `build/layout/` |
 | `make layout` | `build/layout/vco.gds` from `layout/vco.tcl` in batch Magic, and `build/layout/vco.spice`, Magic's extraction with the varactors added back from their drawn terminals |
 | `make layout-png` | `doc/vco_layout.png` from the built GDS |
 | `make wake` | the whole-circuit `wake` bench at tt |
