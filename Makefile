@@ -12,8 +12,8 @@ RTL := rtl/talwake_ctrl.sv rtl/talwake_ctrl_cosim.sv
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-# the model, the tests, the plots and the layout scripts run in a virtual environment,
-# because a system python may refuse pip install; every python3 below and in signoff's runs is its own
+# python packages in a virtual environment, because a system python may refuse pip install;
+# its python3 comes first on the path of every recipe and of the runs that signoff starts
 VENV := build/venv
 PACKAGES := $(VENV)/installed
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)

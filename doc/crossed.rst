@@ -197,7 +197,7 @@ Small blocks
      - -24.6 dB
      - -22.2 dB
 
-Every small block met its rows at every crossing on the first detector, strapped to code 0010. The model of errors and noise then moved the strap to code 0001, with the detector's filter capacitors doubled and its offset resistor at 940 kohm (note 'Strapped threshold outside the model's window'). Its rows in ``signoff/crossed.toml`` come from the CI run of commit c1fa71c. The input reflection moved from the ``frontend`` bench into the ``noise`` bench's AC run, and ``signoff/crossed.toml`` read the same five figures at every crossing in the CI run of e8dc6bf. At slow_hot and fast_hot_low, the hot crossings at 1.08 V, the offset from the resistor, which follows ``vdd_det``, falls below the followers' current-ratio term, which follows n Ut, so code 0001 decides high with no input. That row is pending. In the first ``divider`` runs under mismatch, before this sweep, 2 of 10 samples at slow_cold divided by 2, and the second stage was widened (note 'Divider second stage transparent under mismatch').
+Every small block met its rows at every crossing on the first detector, strapped to code 0010. The model of errors and noise then moved the strap to code 0001, with the detector's filter capacitors doubled and its offset resistor at 940 kohm (note 'Strapped threshold outside the model's window'). Its rows in ``signoff/crossed.toml`` come from the CI run of commit c1fa71c. The input reflection moved from the ``frontend`` bench into the ``noise`` bench's AC run, and ``signoff/crossed.toml`` read the same five figures at every crossing in the CI runs of e8dc6bf and 660e75c. At slow_hot and fast_hot_low, the hot crossings at 1.08 V, the offset from the resistor, which follows ``vdd_det``, falls below the followers' current-ratio term, which follows n Ut, so code 0001 decides high with no input. That row is pending. In the first ``divider`` runs under mismatch, before this sweep, 2 of 10 samples at slow_cold divided by 2, and the second stage was widened (note 'Divider second stage transparent under mismatch').
 
 Receive chain
 -------------

@@ -36,7 +36,7 @@ Before design work the architecture was checked against concrete cases worked by
      - High
      - The whole circuit is held near 170 MOS, the run saves only what it measures, the maximum step stays at 25 ps, and no planted fault aims at a ``wake`` row.
      - Every ``wake`` run prints its steps, iterations and CPU time in its log.
-     - ``wake`` needs 1.39 to 1.67 million Newton iterations per corner with 162 MOS and 14 varactors, the VCO core extracted. That was 2,778 to 3,175 s of analysis time in the CI run before the model, and 3,849 to 4,558 s in the CI run of c1fa71c, where every core was busy for most of the run. At reltol 1e-3 the CI run of 4f3bec3 needed 1.30 to 1.36 million iterations and 3,910 to 4,072 s. The CI run of e8dc6bf needed the same iterations in 1,883 to 1,955 s.
+     - ``wake`` needs 1.39 to 1.67 million Newton iterations per corner with 162 MOS and 14 varactors, the VCO core extracted. That was 2,778 to 3,175 s of analysis time in the CI run before the model, and 3,849 to 4,558 s in the CI run of c1fa71c, where every core was busy for most of the run. At reltol 1e-3 the CI run of 4f3bec3 needed 1.30 to 1.36 million iterations and 3,910 to 4,072 s. The CI runs of e8dc6bf and 660e75c needed the same iterations in 1,883 to 1,955 s and 1,626 to 1,768 s.
    * - The detection margin at an NF of 18 dB was too thin.
      - Medium
      - The design targets an NF of 15 dB and an IF response flat from 4 to 24 MHz with a noise bandwidth under 28 MHz.
@@ -101,7 +101,7 @@ Before design work the architecture was checked against concrete cases worked by
      - High
      - Every bench has a CPU budget, the model skips its LO chain run in mismatch samples, and all of CI must stay under 450 CPU-minutes and 75 minutes on 8 cores.
      - Each bench's CPU time from the last CI run, in the README.
-     - Met in the CI run of e8dc6bf: 39.7 minutes and 246 CPU-minutes on 8 cores, after three runs of 74.7 to 91.6 minutes and 474 to 499 CPU-minutes. The front-end transient was removed and every configuration got cores of its own, but most of the drop is the machine, which ran the same ``wake`` iterations in half the CPU time of the earlier runs. On a machine like theirs this CI would need roughly twice the CPU-minutes. The README gives each bench's CPU time. CI misses the 30-minute aim and would take about two hours on 2 cores.
+     - Met in the CI runs of e8dc6bf and 660e75c: 39.7 and 37.3 minutes and 246 and 220 CPU-minutes on 8 cores, after three runs of 74.7 to 91.6 minutes and 474 to 499 CPU-minutes. The front-end transient was removed and every configuration got cores of its own, but most of the drop is the machine, which ran the same ``wake`` iterations in half the CPU time of the earlier runs. On a machine like theirs this CI would need roughly twice the CPU-minutes. The README gives each bench's CPU time. CI misses the 30-minute aim and would take about two hours on 2 cores.
    * - The divider's mismatch row would run where the LO swing is largest.
      - Medium
      - The divider's mismatch row runs at slow_cold, where the swing is lowest.

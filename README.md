@@ -48,7 +48,7 @@ The receiver downconverts the channel to a 14 MHz IF with the LO at 854.3 MHz. I
 
 ## Results
 
-Every figure below was printed by `signoff run` in the CI run of commit e8dc6bf ('Input match read by the noise bench, the separate front-end transient removed; make check gives each configuration its own cores at normal priority'), `.ci/run` on a clean clone on a machine with 8 cores. The corners are tt (27 C, 1.2 V), slow_cold (ss, -40 C, 1.08 V, passives wcs) and fast_hot (ff, 105 C, 1.32 V, passives bcs). The VCO core is drawn, and every bench that holds it simulates the netlist extracted from its layout, with its varactors added back from their drawn terminals. Every other block is simulated as its schematic, with the kit's junction areas and estimated wire loads. Rows of the model are computed by the model from its own block runs at that corner. The source column says which. The datasheet for users of the block, with its curves, is `doc/datasheet.rst`.
+Every figure below was printed by `signoff run` in the CI run of commit 660e75c ('make installs the Python packages into build/venv and every Python step uses it'), `.ci/run` on a clean clone on a machine with 8 cores. The CI run of e8dc6bf, the commit before it, printed the same figures. The corners are tt (27 C, 1.2 V), slow_cold (ss, -40 C, 1.08 V, passives wcs) and fast_hot (ff, 105 C, 1.32 V, passives bcs). The VCO core is drawn, and every bench that holds it simulates the netlist extracted from its layout, with its varactors added back from their drawn terminals. Every other block is simulated as its schematic, with the kit's junction areas and estimated wire loads. Rows of the model are computed by the model from its own block runs at that corner. The source column says which. The datasheet for users of the block, with its curves, is `doc/datasheet.rst`.
 
 | Row | Limit | tt | slow_cold | fast_hot | Bench | Source |
 |---|---|---|---|---|---|---|
@@ -92,7 +92,7 @@ The conversion gain misses its window at slow_cold. The `noise` bench read it 1.
 
 ### Crossed corners
 
-The array's ends are decided at the crossed corners, where the varactor oxide and the cmim corners move the same way. `signoff/crossed.toml` runs the drawn core alone there in CI with its ends held 3 MHz inside the specification's. The table gives the CI run of e8dc6bf:
+The array's ends are decided at the crossed corners, where the varactor oxide and the cmim corners move the same way. `signoff/crossed.toml` runs the drawn core alone there in CI with its ends held 3 MHz inside the specification's. The table gives the CI run of 660e75c:
 
 | Crossing | Code 15 | Code 0 | Largest step |
 |---|---|---|---|
@@ -160,15 +160,15 @@ The `wake` bench holds the whole receiver on transistors: 162 MOS and 14 varacto
 
 | Corner | Accepted steps | Rejected steps | Newton iterations | Analysis time |
 |---|---|---|---|---|
-| tt | 406,025 | 0 | 1,352,614 | 1,923 s |
-| slow_cold | 406,025 | 0 | 1,300,958 | 1,883 s |
-| fast_hot | 406,025 | 0 | 1,364,189 | 1,955 s |
+| tt | 406,025 | 0 | 1,352,614 | 1,716 s |
+| slow_cold | 406,025 | 0 | 1,300,958 | 1,626 s |
+| fast_hot | 406,025 | 0 | 1,364,189 | 1,768 s |
 
-These are the CI run of e8dc6bf, with reltol 1e-3 (note 'Tolerance of the lo chain runs'). Every step is at the 25 ps maximum. The same deck at tt took 1,823 s on this machine with at most three other runs beside it. The CI run of 4f3bec3 needed exactly the same steps and iterations, in 3,910 to 4,072 s.
+These are the CI run of 660e75c, with reltol 1e-3 (note 'Tolerance of the lo chain runs'). Every step is at the 25 ps maximum. The same deck at tt took 1,823 s on this machine with at most three other runs beside it. The CI runs of 4f3bec3 and e8dc6bf needed exactly the same steps and iterations, in 3,910 to 4,072 s and 1,883 to 1,955 s.
 
 ### Cost of CI
 
-The CI run of e8dc6bf took 39.7 minutes and 246 CPU-minutes on 8 cores, within the aim of 75 minutes and 450 CPU-minutes. The figures are from `/usr/bin/time` over `.ci/run` on a clean clone with an empty HOME. The rows of `talwake` ended after 33 minutes and its fault phase took 6 more. `crossed` took 21 minutes and `vco` 5 minutes on the last core.
+The CI run of 660e75c took 37.3 minutes and 220 CPU-minutes on 8 cores, and that of e8dc6bf 39.7 minutes and 246 CPU-minutes, both within the aim of 75 minutes and 450 CPU-minutes. The figures are from `/usr/bin/time` over `.ci/run` on a clean clone with an empty HOME. In the run of 660e75c the rows of `talwake` ended after 31 minutes and its fault phase took 6 more, while `crossed` took 18 minutes and `vco` 5 minutes on the last core.
 
 | CI run | Wall minutes | CPU-minutes | Change before it |
 |---|---|---|---|
@@ -176,23 +176,24 @@ The CI run of e8dc6bf took 39.7 minutes and 246 CPU-minutes on 8 cores, within t
 | 851b53c | 87.0 | 474, of which about 15 were other runs on the machine in its last minutes | one noise transient with a 0.5 us window, array and `vco` benches at 55 ns a code (their step row then failed at slow_cold and the timing was taken back) |
 | 4f3bec3 | 74.7, not complete | 475, of which about 10 were other runs | the LO chain runs at reltol 1e-3, the short configurations at nice 19 |
 | e8dc6bf | 39.7 | 246 | the front-end transient removed, with the input match read by the `noise` bench's AC run, and every configuration on cores of its own at normal priority |
+| 660e75c | 37.3 | 220 | the Python packages in `build/venv` |
 
-Most of the drop comes from the machine rather than from the change. The three `wake` runs needed exactly the iterations of the run of 4f3bec3 but half its CPU time. This machine runs the `wake` deck at tt in 30.4 CPU-minutes with at most three other runs beside it, against 42 to 51 on the machine of the earlier runs, and it loses about a fifth of each run's speed when every core is busy (eight copies of a 0.7 us piece of `wake` took 1.22 times the CPU of one alone, and fourteen copies no more), against about a third there. On a machine like that one this CI would need roughly twice the CPU-minutes. The change itself removed the `frontend` bench (16.7 CPU-minutes in the run of 4f3bec3) and every wait for a core, so that the crossed runs finish within the default time-out. The table gives this run's CPU time by bench, from a sampler that read each process's time from /proc every 2 seconds.
+Most of the drop comes from the machine rather than from the change. The three `wake` runs needed exactly the iterations of the run of 4f3bec3 but under half its CPU time. This machine runs the `wake` deck at tt in 30.4 CPU-minutes with at most three other runs beside it, against 42 to 51 on the machine of the earlier runs, and it loses about a fifth of each run's speed when every core is busy (eight copies of a 0.7 us piece of `wake` took 1.22 times the CPU of one alone, and fourteen copies no more), against about a third there. On a machine like that one this CI would need roughly twice the CPU-minutes. The change itself removed the `frontend` bench (16.7 CPU-minutes in the run of 4f3bec3) and every wait for a core, so that the crossed runs finish within the default time-out. The table gives the CPU time by bench in the run of 660e75c, from a sampler that read each process's time from /proc every 2 seconds.
 
 | Configuration | Bench | Runs | CPU-minutes |
 |---|---|---|---|
-| `talwake` | `wake` | 3 | 95.5 (31.2 to 32.4 a corner) |
-| `talwake` | `model` | 3 corners and 10 samples | 75.1 (13.6 to 15.2 a corner, of which the LO chain 8.5 to 9.6, per-code LO 1.9 to 2.5, front end 2.0 to 2.5 and detector 0.9 to 1.1; 2.6 to 3.8 a sample) |
-| `talwake` | `noise` | 3 | 8.4 |
-| `talwake` | `detector` | 3 corners and 10 samples | 7.2 |
-| `talwake` | `array` | 3 | 6.9 |
-| `talwake` | `startup` | 3 | 6.6 |
-| `talwake` | `divider` | 10 samples | 5.5 |
-| `talwake` | `flow` | 1 | 2.4 in OpenROAD |
-| `talwake` | `rewake`, `sleep`, `power`, `bias`, `ifamp`, `logic` | 3, 1, 3, 3, 3, 1 | 3.1 |
-| `talwake` | faults | 3 | 5.6, nearly all of it `make model-rates`, clean and patched |
-| `crossed` | `noise`, `vco`, `detector`, `ifamp` | 5 each | 12.3, 5.5, 2.6, 0.1 |
-| `vco` | `vco` | 3 | 3.2 |
+| `talwake` | `wake` | 3 | 85.0 (27.1 to 29.4 a corner) |
+| `talwake` | `model` | 3 corners and 10 samples | 69.3 (12.9 to 14.0 a corner, of which the LO chain 8.5 to 9.1, per-code LO 1.8 to 2.0, front end 1.8 to 2.3 and detector 0.8 to 1.0; 2.5 to 3.1 a sample) |
+| `talwake` | `noise` | 3 | 6.3 |
+| `talwake` | `detector` | 3 corners and 10 samples | 6.0 |
+| `talwake` | `array` | 3 | 5.5 |
+| `talwake` | `startup` | 3 | 5.2 |
+| `talwake` | `divider` | 10 samples | 5.6 |
+| `talwake` | `flow` | 1 | 2.2 |
+| `talwake` | `rewake`, `sleep`, `power`, `bias`, `ifamp`, `logic` | 3, 1, 3, 3, 3, 1 | 2.3 |
+| `talwake` | faults | 3 | 5.9, nearly all of it `make model-rates`, clean and patched |
+| `crossed` | `noise`, `vco`, `detector`, `ifamp` | 5 each | 11.0, 4.3, 2.1, under 0.1 |
+| `vco` | `vco` | 3 | 2.8 |
 
 ## Building and testing
 
