@@ -66,7 +66,7 @@ build/layout/vco.spice: build/layout/vco.gds layout/extract.tcl layout/netlist.p
 	python3 layout/netlist.py merge build/layout/vco_magic.spice build/layout/varactor_nodes.txt \
 	  build/layout/svaricap.tcl build/netlist/vco.spice $@
 
-layout-png: build/layout/vco.gds
+layout-png: build/layout/vco.gds | $(PACKAGES)
 	python3 layout/plot.py build/layout/vco.gds doc/vco_layout.png
 
 wake: build
@@ -87,22 +87,22 @@ crossed: build
 
 # controller bench and reset test in Icarus
 .PHONY: logic flow model-rates datasheet-plots
-logic:
+logic: | $(PACKAGES)
 	signoff sim signoff/talwake.toml logic --out build/logic
 
 # controller through the stock OpenROAD flow, with its slack and violations
-flow:
+flow: | $(PACKAGES)
 	signoff sim signoff/talwake.toml flow --out build/flow
 
 # the model's rates at tt without the lo chain run, failing on the miss rate
-model-rates:
+model-rates: | $(PACKAGES)
 	rm -rf build/model-rates
 	signoff sim benches/model_rates.toml rates --corner tt --samples 0 --out build/model-rates \
 	  >build/model-rates.log 2>&1 || { cat build/model-rates.log; exit 1; }
 	python3 benches/model_gate.py build/model-rates/spec/rates/tt/command.log
 
 # datasheet curves from the model and spec/values.csv of a signoff run
-datasheet-plots:
+datasheet-plots: | $(PACKAGES)
 	python3 doc/plots.py build/signoff/talwake/spec
 
 test: $(PACKAGES)
