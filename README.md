@@ -177,6 +177,7 @@ The CI run of 660e75c took 37.3 minutes and 220 CPU-minutes on 8 cores, and that
 | 4f3bec3 | 74.7, not complete | 475, of which about 10 were other runs | the LO chain runs at reltol 1e-3, the short configurations at nice 19 |
 | e8dc6bf | 39.7 | 246 | the front-end transient removed, with the input match read by the `noise` bench's AC run, and every configuration on cores of its own at normal priority |
 | 660e75c | 37.3 | 220 | the Python packages in `build/venv` |
+| bc1147c | 38.1 | 232 | every target that runs Python waits for `build/venv`; the same figures |
 
 Most of the drop comes from the machine rather than from the change. The three `wake` runs needed exactly the iterations of the run of 4f3bec3 but under half its CPU time. This machine runs the `wake` deck at tt in 30.4 CPU-minutes with at most three other runs beside it, against 42 to 51 on the machine of the earlier runs, and it loses about a fifth of each run's speed when every core is busy (eight copies of a 0.7 us piece of `wake` took 1.22 times the CPU of one alone, and fourteen copies no more), against about a third there. On a machine like that one this CI would need roughly twice the CPU-minutes. The change itself removed the `frontend` bench (16.7 CPU-minutes in the run of 4f3bec3) and every wait for a core, so that the crossed runs finish within the default time-out. The table gives the CPU time by bench in the run of 660e75c, from a sampler that read each process's time from /proc every 2 seconds.
 
