@@ -86,7 +86,7 @@ crossed: build
 	@! cat build/crossed/failed.txt 2>/dev/null
 
 # controller bench and reset test in Icarus
-.PHONY: logic flow model-rates datasheet-plots
+.PHONY: logic flow model-rates budget datasheet-plots
 logic: | $(PACKAGES)
 	signoff sim signoff/talwake.toml logic --out build/logic
 
@@ -100,6 +100,13 @@ model-rates: | $(PACKAGES)
 	signoff sim benches/model_rates.toml rates --corner tt --samples 0 --out build/model-rates \
 	  >build/model-rates.log 2>&1 || { cat build/model-rates.log; exit 1; }
 	python3 benches/model_gate.py build/model-rates/spec/rates/tt/command.log
+
+# the room for the trip at the crossings, outside CI; the table takes the locked corners from
+# the last make check
+budget: | $(PACKAGES)
+	rm -rf build/budget
+	-signoff sim benches/budget.toml budget -j $(CORES) --out build/budget >build/budget.log 2>&1
+	python3 doc/budget.py build/signoff/talwake build/budget
 
 # datasheet curves from the model and spec/values.csv of a signoff run
 datasheet-plots: | $(PACKAGES)

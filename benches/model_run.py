@@ -20,6 +20,8 @@ LO_ERROR_BUDGET_HZ = 10.7e6
 LEVELS_DBM = [-79, -76, -73, -70, -67, -64, -61]
 ROW_DBM = -70
 SOURCE_OHM = 50
+# the conversion gain's window at every corner and crossing, which the trip does not follow
+GAIN_WINDOW_DB = 3.0
 
 
 def matched_volts(dbm):
@@ -64,7 +66,7 @@ def main():
 
     # gain and noise of the receive chain, and the IF shape
     chain = simulate("benches/noise.sp", folder / "noise",
-                     ["gain_conv_db", "gain_available_db", "out_noise_nv_rthz"])
+                     ["gain_conv_db", "gain_available_db", "out_noise_nv_rthz", "nf_db", "s11_db"])
     simulate("benches/ifamp.sp", folder / "ifamp", ["gain_db", "f_high_mhz"])
     response = IfResponse.read(folder / "ifamp" / "ifamp_response.txt", TARGET_IF_HZ)
     bandwidth = response.noise_bandwidth()
@@ -81,6 +83,9 @@ def main():
     levels = [matched_volts(dbm) * gain for dbm in LEVELS_DBM]
     say("conversion_gain_db", chain["gain_available_db"],
         "from the available power of the source to the IF output, at a 14 MHz IF")
+    say("gain_conv_db", chain["gain_conv_db"], "from rf_in to the IF output, at a 14 MHz IF")
+    say("nf_db", chain["nf_db"])
+    say("s11_db", chain["s11_db"])
     say("if_hz", intermediate, "IF of the channel at the selected LO")
     say("if_shape_db", 20 * math.log10(shape), "IF response at that IF against 14 MHz")
     say("noise_density_nv_rthz", chain["out_noise_nv_rthz"], "IF output, image included, at 14 MHz")
@@ -98,17 +103,31 @@ def main():
         parameters["stop_time"] = SHORT_STOP_S
     simulate("benches/model_detector.sp", folder / "detector", ["detector_run"], parameters)
     run = DetectorRun.read(folder / "detector" / "detector_run.txt")
-    trip = run.decision_trip()
-    say("replica_trip_mv", run.replica_trip() * 1e3, "detected node crosses the replica")
-    say("trip_mv", trip * 1e3, "comparator decides high, untrimmed")
-    say("trip_over_envelope", trip / row_level)
-
     marked = run.row_mark()
     time_constant, steady = run.rise_time_constant(marked)
     samples = detection.averaged_samples(bandwidth, time_constant)
     say("detector_tau_ns", time_constant * 1e9, "rise of the -70 dBm mark, 20% to 80%")
     say("mark_steady_over_envelope", steady / row_level)
     say("averaged_samples", samples, "independent envelope samples in the detector's memory")
+
+    # room for the trip
+    noise_trip = detection.noise_trip(sigma, samples)
+    room = detection.room(row_level, sigma, samples)
+    gain_window = 10 ** (GAIN_WINDOW_DB / 20)
+    say("noise_trip_mv", noise_trip * 1e3, "lowest trip that meets the false-mark limit, T_min")
+    say("half_envelope_mv", row_level / 2 * 1e3, "A/2 at -70 dBm")
+    say("room", room, "W = A / (2 T_min)")
+    say("gain_window_share", detection.share_of_room(gain_window, room),
+        f"share of W that a {GAIN_WINDOW_DB:g} dB gain window takes, ln {gain_window:.3f} / ln W")
+    print(f"budget {corner}: A {row_level * 1e3:.1f} mV, sigma {sigma * 1e3:.2f} mV, N {samples:.2f}, "
+          f"T_min {noise_trip * 1e3:.1f} mV, A/2 {row_level / 2 * 1e3:.1f} mV, W {room:.3f}")
+
+    trip = run.decision_trip()
+    say("replica_trip_mv", run.replica_trip() * 1e3, "detected node crosses the replica")
+    say("trip_mv", trip * 1e3, "comparator decides high, untrimmed")
+    say("trip_over_envelope", trip / row_level)
+    say("trip_in_room", (trip - noise_trip) / (row_level / 2 - noise_trip),
+        "where the trip sits between T_min (0) and A/2 (1)")
     window = marked.window(trip)
     if window is None:
         say("window_us", 0.0, "the -70 dBm mark never reaches the trip")
@@ -120,10 +139,13 @@ def main():
     false_rate = detection.false_marks_per_ms(trip, sigma, samples)
     say("miss_rate", miss_rate, "isolated mark at -70 dBm, phase averaged")
     say("false_marks_per_ms", false_rate, "noise alone, one decision per microsecond")
-    record.update(conversion_gain_db=chain["gain_available_db"], if_hz=intermediate,
+
+    record.update(conversion_gain_db=chain["gain_available_db"], gain_conv_db=chain["gain_conv_db"],
+                  if_hz=intermediate,
                   noise_density_nv_rthz=chain["out_noise_nv_rthz"], noise_bandwidth_hz=bandwidth,
                   sigma_v=sigma, trip_v=trip, detector_tau_s=time_constant, averaged_samples=samples,
                   miss_rate=miss_rate, false_marks_per_ms=false_rate, window_s=window,
+                  noise_trip_v=noise_trip, room=room, envelope_v=row_level,
                   if_response=[response.frequency.tolist(), response.magnitude.tolist()])
 
     if not rates_only:

@@ -26,6 +26,23 @@ def false_marks_per_ms(trip, sigma, samples=1.0):
     return DECISIONS_PER_MS * false_alarm(trip, sigma, samples)
 
 
+def noise_trip(sigma, samples=1.0, per_decision=RATE_LIMIT / DECISIONS_PER_MS):
+    """Lowest trip at which noise alone gives the false-mark limit: the inverse of false_alarm."""
+    return sigma * math.sqrt(2 * stats.gamma.isf(per_decision, samples) / samples)
+
+
+def room(amplitude, sigma, samples=1.0):
+    """W = A / (2 T_min), the factor by which every spread that the trip does not follow
+    may move it before a mark at amplitude A or noise alone breaks a rate."""
+    return amplitude / (2 * noise_trip(sigma, samples))
+
+
+def share_of_room(spread, window):
+    """Share of the room that a spread by the given factor takes; spreads multiply, so
+    the shares of several add, and 1 uses the whole room."""
+    return math.log(spread) / math.log(window) if window > 1 else math.inf
+
+
 def averaged_samples(noise_bandwidth, time_constant):
     """Independent envelope samples in a first-order detector's memory: bandwidth times 2 tau."""
     return max(1.0, noise_bandwidth * 2 * time_constant)

@@ -120,3 +120,16 @@ def test_sensitivity_between_two_levels():
     assert detection.sensitivity([-76, -73, -70], [1e-1, 1e-2, 1e-4], 1e-6) == pytest.approx(-71.5)
     assert detection.sensitivity([-76, -73], [1e-1, 1e-5], 2e-3) is None
     assert detection.sensitivity([-76, -73], [1e-1, 1e-2], 1e-6) is None
+
+
+def test_noise_trip_gives_the_limit():
+    for samples in (1.0, 6.6, 13.6):
+        trip = detection.noise_trip(0.02, samples)
+        assert detection.false_marks_per_ms(trip, 0.02, samples) == pytest.approx(1e-3, rel=1e-6)
+
+
+def test_room_of_the_unfiltered_envelope():
+    # one sample: the trip sits sqrt(2 ln 1e6) = 5.26 sigma above zero, so A/sigma of 10.5 leaves no room
+    assert detection.noise_trip(1.0) == pytest.approx(math.sqrt(2 * math.log(1e6)), rel=1e-9)
+    assert detection.room(2 * math.sqrt(2 * math.log(1e6)), 1.0) == pytest.approx(1.0)
+    assert detection.share_of_room(10 ** (3 / 20), 1.5) == pytest.approx(0.852, abs=1e-3)

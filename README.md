@@ -116,6 +116,25 @@ The detector compares a peak follower of the IF output against a replica whose o
 
 The envelope is the model's: the available power of the 50 ohm source, times the gain from that power to the IF output, times the IF response at the channel's IF. The trip is the comparator's, untrimmed, from the model's own detector run. At the hot crossings at 1.08 V (slow_hot and fast_hot_low) the trip of code 0001 falls to zero and the detector decides high with no input. That row of `signoff/crossed.toml` is pending, because the offset follows `vdd_det` while the followers' current ratio follows n Ut, and neither strap nor resistor fixes both ends.
 
+### Room for the trip
+
+One strapped trip T, referred to the envelope at the IF output, must lie above the noise condition T_min at every corner and below A/2, half the -70 dBm envelope. T_min is the trip at which noise alone gives 1e-3 false marks per ms under the model's law, the mean square of N averaged envelope samples. The room is W = A/(2 T_min), and it depends only on A/sigma and N. Every spread that the trip does not follow divides it, so a spread by a factor k takes a share ln k / ln W of the room, and the shares of all spreads must add up to less than 1. The `model` bench prints A, sigma, N, T_min, A/2, W and the share of a 3 dB gain window at every locked corner and mismatch sample. `make budget` runs the model without its LO chain run at the five crossings, and `doc/budget.py` writes the table below from both.
+
+Before the receive chain was changed, with the locked corners from the CI run of bc1147c and the crossings from `make budget` on the same cells. The share is that of the conversion gain's spread over the eight rows, 7.5 dB or a factor of 2.38.
+
+| Corner | Gain | A | sigma | N | T_min | A/2 | W | Share of W | Trip |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 69.1 dB | 314 mV | 28.3 mV | 12.3 | 69 mV | 157 mV | 2.26 | 1.06 | 129 mV |
+| slow_cold | 65.8 dB | 232 mV | 20.5 mV | 13.6 | 49 mV | 116 mV | 2.38 | 1.00 | 136 mV |
+| fast_hot | 67.1 dB | 233 mV | 27.7 mV | 6.6 | 78 mV | 116 mV | 1.48 | 2.19 | 98 mV |
+| slow_cold_bcs | 65.2 dB | 175 mV | 20.0 mV | 10.5 | 51 mV | 88 mV | 1.73 | 1.58 | 136 mV |
+| slow_hot | 67.2 dB | 206 mV | 26.8 mV | 10.8 | 67 mV | 103 mV | 1.53 | 2.04 | none (the comparator decided high from the start of the ramp) |
+| fast_hot_wcs | 68.5 dB | 230 mV | 29.5 mV |  |  | 115 mV |  |  | none (ngspice exited with 1) |
+| fast_hot_low | 64.1 dB | 148 mV | 20.9 mV | 6.9 | 59 mV | 74 mV | 1.26 | 3.73 | none (the comparator decided high from the start of the ramp) |
+| fast_cold_wcs | 71.6 dB | 331 mV | 32.0 mV | 15.5 | 74 mV | 166 mV | 2.23 | 1.08 | 179 mV |
+
+At the locked corners the model takes the IF at the code that its search selects. At the crossings it has no LO chain run and takes the IF at 14 MHz moved by the 10.7 MHz LO error budget to its worse side (24.7 MHz), which lowers A by 0.9 to 1.6 dB against a 14 MHz IF. At slow_hot and fast_hot_low the detector decides high with no input, so the model has no trip there, and at fast_hot_wcs its detector run stops at 14.4 us with a time step too small at `vdd_det`. The gain's spread alone takes the whole room or more at every row where W is known.
+
 ### Model of errors and noise
 
 The model in `model/` is run by the `model` bench (`benches/model_run.py`), once at each locked corner and once in each of ten mismatch samples at tt. It simulates its blocks through the corner's models and netlists and then computes the rates in closed form.
