@@ -66,11 +66,23 @@ T {sets the gm of the loop diode, rppd like the load} 240 750 0 0 0.2 0.2 {}
 C {lab_pin.sym} 200 670 0 0 {name=l39 lab=loop_s}
 C {lab_pin.sym} 200 730 0 0 {name=l40 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 460 700 0 0 {name=M9 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {start-up, off once loop_a is above vbn} 500 750 0 0 0.2 0.2 {}
-C {lab_pin.sym} 480 670 0 1 {name=l41 lab=mirror}
-C {lab_pin.sym} 440 700 0 0 {name=l42 lab=vbn}
-C {lab_pin.sym} 480 730 0 1 {name=l43 lab=loop_a}
-C {lab_pin.sym} 480 700 0 1 {name=l44 lab=vss}
+T {start-up, lifts the replica so the cascode m8 can conduct} 500 750 0 0 0.2 0.2 {}
+C {lab_pin.sym} 480 670 0 1 {name=l100 lab=vdd_lna}
+C {lab_pin.sym} 440 700 0 0 {name=l101 lab=kick}
+C {lab_pin.sym} 480 730 0 1 {name=l102 lab=replica}
+C {lab_pin.sym} 480 700 0 1 {name=l103 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 460 1140 0 0 {name=M10 l=8u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {weak pull-up, about 1 ua} 500 1190 0 0 0.2 0.2 {}
+C {lab_pin.sym} 480 1110 0 1 {name=l104 lab=vdd_lna}
+C {lab_pin.sym} 440 1140 0 0 {name=l105 lab=vss}
+C {lab_pin.sym} 480 1170 0 1 {name=l106 lab=kick}
+C {lab_pin.sym} 480 1140 0 1 {name=l107 lab=vdd_lna}
+C {sg13g2_pr/sg13_lv_nmos.sym} 720 1140 0 0 {name=M11 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {turns m9 off once the replica is up} 760 1190 0 0 0.2 0.2 {}
+C {lab_pin.sym} 740 1110 0 1 {name=l108 lab=kick}
+C {lab_pin.sym} 700 1140 0 0 {name=l109 lab=replica}
+C {lab_pin.sym} 740 1170 0 1 {name=l110 lab=vss}
+C {lab_pin.sym} 740 1140 0 1 {name=l111 lab=vss}
 C {sg13g2_pr/rppd.sym} 720 700 0 0 {name=R1 w=4u l=2.4u model=rppd body=vss spiceprefix=X b=0 m=1}
 T {source resistor, sets the dc current path} 760 750 0 0 0.2 0.2 {}
 C {lab_pin.sym} 720 670 0 0 {name=l45 lab=rf_in}
