@@ -77,10 +77,10 @@ C {lab_pin.sym} 480 1110 0 1 {name=l104 lab=vdd_lna}
 C {lab_pin.sym} 440 1140 0 0 {name=l105 lab=vss}
 C {lab_pin.sym} 480 1170 0 1 {name=l106 lab=kick}
 C {lab_pin.sym} 480 1140 0 1 {name=l107 lab=vdd_lna}
-C {sg13g2_pr/sg13_lv_nmos.sym} 720 1140 0 0 {name=M11 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {turns m9 off once the replica is up} 760 1190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 720 1140 0 0 {name=M11 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {turns m9 and m12 off once the loop diode conducts} 760 1190 0 0 0.2 0.2 {}
 C {lab_pin.sym} 740 1110 0 1 {name=l108 lab=kick}
-C {lab_pin.sym} 700 1140 0 0 {name=l109 lab=replica}
+C {lab_pin.sym} 700 1140 0 0 {name=l109 lab=loop_a}
 C {lab_pin.sym} 740 1170 0 1 {name=l110 lab=vss}
 C {lab_pin.sym} 740 1140 0 1 {name=l111 lab=vss}
 C {sg13g2_pr/rppd.sym} 720 700 0 0 {name=R1 w=4u l=2.4u model=rppd body=vss spiceprefix=X b=0 m=1}
@@ -107,3 +107,9 @@ C {sg13g2_pr/cap_cpara.sym} 720 920 0 0 {name=C3 model=cparasitic C=20f spicepre
 T {wire to the mixer} 760 970 0 0 0.2 0.2 {}
 C {lab_pin.sym} 720 890 0 0 {name=l55 lab=out}
 C {lab_pin.sym} 720 950 0 0 {name=l56 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 980 1140 0 0 {name=M12 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {start-up, pulls the mirror down into the loop diode} 1020 1190 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1000 1110 0 1 {name=l200 lab=mirror}
+C {lab_pin.sym} 960 1140 0 0 {name=l201 lab=kick}
+C {lab_pin.sym} 1000 1170 0 1 {name=l202 lab=loop_a}
+C {lab_pin.sym} 1000 1140 0 1 {name=l203 lab=vss}
