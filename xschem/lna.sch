@@ -65,24 +65,12 @@ C {sg13g2_pr/rppd.sym} 200 700 0 0 {name=R5 w=0.5e-6 l=9.5u model=rppd body=vss 
 T {sets the gm of the loop diode, rppd like the load} 240 750 0 0 0.2 0.2 {}
 C {lab_pin.sym} 200 670 0 0 {name=l39 lab=loop_s}
 C {lab_pin.sym} 200 730 0 0 {name=l40 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 460 700 0 0 {name=M9 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {start-up, lifts the replica so the cascode m8 can conduct} 500 750 0 0 0.2 0.2 {}
-C {lab_pin.sym} 480 670 0 1 {name=l100 lab=vdd_lna}
-C {lab_pin.sym} 440 700 0 0 {name=l101 lab=kick}
-C {lab_pin.sym} 480 730 0 1 {name=l102 lab=replica}
-C {lab_pin.sym} 480 700 0 1 {name=l103 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 460 1140 0 0 {name=M10 l=8u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {weak pull-up, about 1 ua} 500 1190 0 0 0.2 0.2 {}
-C {lab_pin.sym} 480 1110 0 1 {name=l104 lab=vdd_lna}
-C {lab_pin.sym} 440 1140 0 0 {name=l105 lab=vss}
-C {lab_pin.sym} 480 1170 0 1 {name=l106 lab=kick}
-C {lab_pin.sym} 480 1140 0 1 {name=l107 lab=vdd_lna}
-C {sg13g2_pr/sg13_lv_nmos.sym} 720 1140 0 0 {name=M11 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {turns m9 and m12 off once the loop diode conducts} 760 1190 0 0 0.2 0.2 {}
-C {lab_pin.sym} 740 1110 0 1 {name=l108 lab=kick}
-C {lab_pin.sym} 700 1140 0 0 {name=l109 lab=loop_a}
-C {lab_pin.sym} 740 1170 0 1 {name=l110 lab=vss}
-C {lab_pin.sym} 740 1140 0 1 {name=l111 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 460 700 0 0 {name=M9 l=8u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {start-up, a few percent of the loop current through m3, so the loop has no state at zero current} 500 750 0 0 0.2 0.2 {}
+C {lab_pin.sym} 480 670 0 1 {name=l300 lab=mirror}
+C {lab_pin.sym} 440 700 0 0 {name=l301 lab=vbn}
+C {lab_pin.sym} 480 730 0 1 {name=l302 lab=vss}
+C {lab_pin.sym} 480 700 0 1 {name=l303 lab=vss}
 C {sg13g2_pr/rppd.sym} 720 700 0 0 {name=R1 w=4u l=2.4u model=rppd body=vss spiceprefix=X b=0 m=1}
 T {source resistor, sets the dc current path} 760 750 0 0 0.2 0.2 {}
 C {lab_pin.sym} 720 670 0 0 {name=l45 lab=rf_in}
@@ -107,9 +95,3 @@ C {sg13g2_pr/cap_cpara.sym} 720 920 0 0 {name=C3 model=cparasitic C=20f spicepre
 T {wire to the mixer} 760 970 0 0 0.2 0.2 {}
 C {lab_pin.sym} 720 890 0 0 {name=l55 lab=out}
 C {lab_pin.sym} 720 950 0 0 {name=l56 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 980 1140 0 0 {name=M12 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {start-up, pulls the mirror down into the loop diode} 1020 1190 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1000 1110 0 1 {name=l200 lab=mirror}
-C {lab_pin.sym} 960 1140 0 0 {name=l201 lab=kick}
-C {lab_pin.sym} 1000 1170 0 1 {name=l202 lab=loop_a}
-C {lab_pin.sym} 1000 1140 0 1 {name=l203 lab=vss}
