@@ -2,7 +2,7 @@
 
 The common-gate device used to take 5 bias units into a one-finger replica, so its gm followed the bias current and the temperature, and the gain from `rf_in` to the transconductor gate spread 2.5 dB over the locked and crossed corners (9.2 dB at slow_cold_bcs to 11.7 dB at fast_cold_wcs in the `noise` bench). The replica is now fed from a beta-multiplier loop built from one-finger units of M1 (2 um by 0.13 um). The loop diode M6 is one unit, M7 is eight units over the rppd resistor R5, and a 1:1:1 PMOS mirror closes the loop. It holds the gm plus gmb of one unit at a fixed multiple of 1/R5, so M1 (64 units) presents a fixed multiple of 1/R1 at the input and its gain over the rppd load R2 is a ratio of rppd resistors. The bleed (M6 to M8 of the first cell) was removed, since the loop needs less current at fast_hot than 160 bias units did. `vbn` now only gates the start-up device.
 
-In the `noise` bench the gain from `rf_in` to the gate now lies between 10.1 dB (fast_hot_low) and 11.6 dB (fast_cold_wcs), 1.5 dB, with 1.10 mA at tt. The same LNA in an AC deck with the mixer switches held spreads 1.0 dB. The rest comes from the mixer's input under the LO, which gives 0.6 dB more gain at fast_cold_wcs and 0.2 dB less at fast_hot_low than the held mixer, with the old LNA as well.
+In the `noise` bench the gain from `rf_in` to the gate now lies between 10.1 dB (fast_hot_low) and 11.7 dB (fast_cold_wcs), 1.6 dB, with 1.14 mA at tt. The same LNA in an AC deck with the mixer switches held spreads 1.0 dB. The rest comes from the mixer's input under the LO, which gives 0.6 dB more gain at fast_cold_wcs and 0.2 dB less at fast_hot_low than the held mixer, with the old LNA as well.
 
 ## Supply dependence of the first loop
 
