@@ -20,4 +20,4 @@ The start-up device first sank current from the mirror into the loop diode, gate
 
 A latch of three devices that lifted the replica from the supply and pulled the mirror into the loop diode until the loop diode conducted started the loop from a supply ramp at every corner. With it, the held-switch operating point of the `noise` bench at slow_cold again failed to converge and stayed in the transient fallback.
 
-M9 is now a long device gated by `vbn` that always sinks a few percent of the loop current from the mirror. M4 and M5 copy it into the replica and the loop diode, so the loop has no state at zero current, and no node waits on another to turn on. It raised the LNA current at slow_cold from 0.69 to 0.72 mA. The held-switch operating point at slow_cold converges by gmin stepping, and a supply ramp and a late step of `vdd_lna` end at the operating point at every locked and crossed corner.
+M9 is now a long device gated by `vbn` that always sinks a few percent of the loop current from the mirror. M4 and M5 copy it into the replica and the loop diode, so the loop has no state at zero current, and no node waits on another to turn on. It raised the LNA current at slow_cold from 0.69 to 0.72 mA. The held-switch operating point at slow_cold converges by gmin stepping (at slow_cold_bcs it still falls back to the transient operating point, which had not finished after 8 minutes), and a supply ramp and a late step of `vdd_lna` end at the operating point at every locked and crossed corner.
