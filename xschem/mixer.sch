@@ -13,7 +13,7 @@ C {ipin.sym} 0 150 0 0 {name=p6 lab=vbn}
 C {opin.sym} 0 180 0 0 {name=p7 lab=if_p}
 C {opin.sym} 0 210 0 0 {name=p8 lab=if_n}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 260 0 0 {name=M1 l=0.13u w=60u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {transconductor, 12 fingers of the m4 unit, gate load of the lna} 240 310 0 0 0.2 0.2 {}
+T {transconductor, 24 times m4, gate load of the lna} 240 310 0 0 0.2 0.2 {}
 C {lab_pin.sym} 220 230 0 1 {name=l1 lab=common}
 C {lab_pin.sym} 180 260 0 0 {name=l2 lab=gate_rf}
 C {lab_pin.sym} 220 290 0 1 {name=l3 lab=tail}
@@ -158,25 +158,37 @@ C {lab_pin.sym} 220 1550 0 1 {name=l81 lab=vdd_mix}
 C {lab_pin.sym} 180 1580 0 0 {name=l82 lab=drain_wide}
 C {lab_pin.sym} 220 1610 0 1 {name=l83 lab=loop_gate}
 C {lab_pin.sym} 220 1580 0 1 {name=l84 lab=vdd_mix}
-C {sg13g2_pr/sg13_lv_nmos.sym} 460 1580 0 0 {name=M12 l=6u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {start-up, about 0.3 ua from zero, 0.1 ua running} 500 1630 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 460 1580 0 0 {name=M12 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {start-up injector, off once running} 500 1630 0 0 0.2 0.2 {}
 C {lab_pin.sym} 480 1550 0 1 {name=l85 lab=drain_wide}
-C {lab_pin.sym} 440 1580 0 0 {name=l86 lab=vbn}
+C {lab_pin.sym} 440 1580 0 0 {name=l86 lab=startup}
 C {lab_pin.sym} 480 1610 0 1 {name=l87 lab=replica}
 C {lab_pin.sym} 480 1580 0 1 {name=l88 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 720 1580 0 0 {name=M13 l=1u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {unit current for the switch bias} 760 1630 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 720 1580 0 0 {name=M15 l=8u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {weak pull-up, under 1 ua} 760 1630 0 0 0.2 0.2 {}
 C {lab_pin.sym} 740 1550 0 1 {name=l89 lab=vdd_mix}
-C {lab_pin.sym} 700 1580 0 0 {name=l90 lab=pmos_unit}
-C {lab_pin.sym} 740 1610 0 1 {name=l91 lab=bias_sw}
+C {lab_pin.sym} 700 1580 0 0 {name=l90 lab=vss}
+C {lab_pin.sym} 740 1610 0 1 {name=l91 lab=startup}
 C {lab_pin.sym} 740 1580 0 1 {name=l92 lab=vdd_mix}
-C {sg13g2_pr/rppd.sym} 980 1580 0 0 {name=R10 w=1e-6 l=40e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-T {m1 vds, about 0.2 v above the tail} 1020 1630 0 0 0.2 0.2 {}
-C {lab_pin.sym} 980 1550 0 0 {name=l93 lab=bias_sw}
-C {lab_pin.sym} 980 1610 0 0 {name=l94 lab=switch_replica}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1240 1580 0 0 {name=M14 l=0.13u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {switch replica at the switch density} 1280 1630 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1260 1550 0 1 {name=l95 lab=switch_replica}
-C {lab_pin.sym} 1220 1580 0 0 {name=l96 lab=switch_replica}
-C {lab_pin.sym} 1260 1610 0 1 {name=l97 lab=replica}
-C {lab_pin.sym} 1260 1580 0 1 {name=l98 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 980 1580 0 0 {name=M16 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {sinks the pull-up once the loop runs} 1020 1630 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1000 1550 0 1 {name=l93 lab=startup}
+C {lab_pin.sym} 960 1580 0 0 {name=l94 lab=sink_gate}
+C {lab_pin.sym} 1000 1610 0 1 {name=l95 lab=vss}
+C {lab_pin.sym} 1000 1580 0 1 {name=l96 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1240 1580 0 0 {name=M13 l=1u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {unit current for the switch bias} 1280 1630 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1260 1550 0 1 {name=l97 lab=vdd_mix}
+C {lab_pin.sym} 1220 1580 0 0 {name=l98 lab=pmos_unit}
+C {lab_pin.sym} 1260 1610 0 1 {name=l99 lab=bias_sw}
+C {lab_pin.sym} 1260 1580 0 1 {name=l100 lab=vdd_mix}
+C {sg13g2_pr/rppd.sym} 200 1800 0 0 {name=R10 w=1e-6 l=50e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {lifts the common node above the tail for m1} 240 1850 0 0 0.2 0.2 {}
+C {lab_pin.sym} 200 1770 0 0 {name=l101 lab=bias_sw}
+C {lab_pin.sym} 200 1830 0 0 {name=l102 lab=switch_replica}
+C {sg13g2_pr/sg13_lv_nmos.sym} 460 1800 0 0 {name=M14 l=0.13u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {switch replica at the switch density} 500 1850 0 0 0.2 0.2 {}
+C {lab_pin.sym} 480 1770 0 1 {name=l103 lab=switch_replica}
+C {lab_pin.sym} 440 1800 0 0 {name=l104 lab=switch_replica}
+C {lab_pin.sym} 480 1830 0 1 {name=l105 lab=replica}
+C {lab_pin.sym} 480 1800 0 1 {name=l106 lab=vss}
