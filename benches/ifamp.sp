@@ -12,7 +12,7 @@ vinp srcp vdd_mix dc 0 ac 0.5
 vinn srcn vdd_mix dc 0 ac 0.5 180
 xsrcp srcp in_p 0 rppd w=1e-6 l=5.6e-6 m=1 b=0
 xsrcn srcn in_n 0 rppd w=1e-6 l=5.6e-6 m=1 b=0
-xcmix in_p in_n cap_cmim w=32u l=32u m=1
+xcmix in_p in_n cap_cmim w=19u l=19u m=1
 
 xif vdd_if 0 in_p in_n vbn out_p out_n ifamp
 

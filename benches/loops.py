@@ -1,0 +1,118 @@
+#!/usr/bin/env python3
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+# each bias loop is broken at one gate and probed with a series voltage and a shunt current (Tian):
+# the cell, the device line whose gate moves to the probe's far side, and the node it leaves
+LOOPS = {
+    "lna_loop": ("lna", "XM7 loop_d loop_a loop_s", "loop_a"),
+    "lna_cascode_loop": ("lna", "XM8 mirror replica loop_d", "replica"),
+    "mixer_loop": ("mixer", "XM4 drain_unit loop_gate replica", "loop_gate"),
+}
+INSTANCES = {"lna": "xlna", "mixer": "xmix"}
+PARTNERS = {"mixer_loop": ["XM5 drain_wide loop_gate degeneration"]}
+
+FRONT_END = """
+vsup sup 0 {vdd}
+rlna sup vdd_lna 0.5
+rmix sup vdd_mix 0.5
+rbias sup vdd_bias 0.5
+xbias vdd_bias 0 vbn bias
+rsource source 0 50
+cblock source rf_in 100p
+xlna vdd_lna 0 rf_in vbn lna_out lna
+xmix vdd_mix 0 lna_out lo_p lo_n vbn if_p if_n mixer
+vlo_p lo_p 0 0
+vlo_n lo_n 0 0
+
+* switches held at one phase, as the noise bench holds them
+vhold_p hold_p xmix.bias_sw dc 0.25
+vhold_n hold_n xmix.bias_sw dc -0.25
+rhold_p hold_p xmix.gate_p 10
+rhold_n hold_n xmix.gate_n 10
+"""
+
+CONTROL = """
+.control
+set num_threads=1
+op
+alter @v.{inst}.vprobe[acmag] = 1
+ac dec 40 1k 10g
+alter @v.{inst}.vprobe[acmag] = 0
+alter @i.{inst}.iprobe[acmag] = 1
+ac dec 40 1k 10g
+let v1 = ac1.v({node})
+let i1 = ac1.v.{inst}.vprobe#branch
+let v2 = ac2.v({node})
+let i2 = ac2.v.{inst}.vprobe#branch
+let loop = -1 / (1 - 1 / (2 * (i1 * v2 - v1 * i2) + v1 + i2))
+let loop_db = db(loop)
+let loop_max = vecmax(mag(loop))
+echo "{name}_gain_max = $&loop_max"
+if loop_max > 1
+  let loop_phase = 180 / pi * cph(loop)
+  meas ac f_unity when loop_db=0 fall=1
+  meas ac phase_unity find loop_phase at=f_unity
+  let margin = 180 + phase_unity
+  echo "{name}_margin_deg = $&margin"
+else
+  * no crossing of unity, so no phase can be lost
+  echo "{name}_margin_deg = 180"
+end
+.endc
+.end
+"""
+
+
+def split(netlist, cell, device, node):
+    """The cell's netlist with the device's gate moved to a probe node behind a series source."""
+    start = netlist.index(f".subckt {cell} ")
+    end = netlist.index(".ends", start)
+    body = netlist[start:end]
+    if body.count(device) != 1:
+        raise SystemExit(f"{cell}: '{device}' is not found once")
+    words = device.split()
+    body = body.replace(device, " ".join([words[0], words[1], "probe_far"] + words[3:]))
+    return netlist[:start] + body + f"vprobe {node} probe_far dc 0 ac 0\niprobe 0 {node} dc 0 ac 0\n" \
+        + netlist[end:]
+
+
+def main():
+    header = os.environ.get("SIGNOFF_HEADER")
+    netlist_path = os.environ.get("SIGNOFF_NETLIST")
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    if not header or not netlist_path:
+        raise SystemExit("SIGNOFF_HEADER and SIGNOFF_NETLIST are not set")
+    netlist = Path(netlist_path).read_text()
+    failed = False
+    for name, (cell, device, node) in LOOPS.items():
+        broken = split(netlist, cell, device, node)
+        for partner in PARTNERS.get(name, []):
+            start = broken.index(f".subckt {cell} ")
+            words = partner.split()
+            broken = broken[:start] + broken[start:].replace(
+                partner, " ".join([words[0], words[1], "probe_far"] + words[3:]), 1)
+        run = folder / name
+        run.mkdir(parents=True, exist_ok=True)
+        (run / "cells.spice").write_text(broken)
+        deck = f"talwake {name} return ratio\n.include {header}\n.include cells.spice\n" + FRONT_END \
+            + CONTROL.format(node=f"{INSTANCES[cell]}.{node}", inst=INSTANCES[cell], name=name)
+        (run / "run.sp").write_text(deck)
+        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=run, text=True,
+                                stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+        (run / "run.log").write_text(result.stdout)
+        figures = re.findall(rf"^({name}_\w+) = (\S+)$", result.stdout, re.M)
+        if result.returncode != 0 or len(figures) != 2 or re.search(r"error|aborted", result.stdout, re.I):
+            print(f"{name}: the run failed, see {run}/run.log")
+            failed = True
+            continue
+        for figure, value in figures:
+            print(f"{figure} = {value}")
+    sys.exit(1 if failed else 0)
+
+
+if __name__ == "__main__":
+    main()
