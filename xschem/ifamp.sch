@@ -121,7 +121,7 @@ C {sg13g2_pr/rppd.sym} 720 1140 0 0 {name=R8 w=1e-6 l=15.5u model=rppd body=vss 
 T {load, matches its twin} 760 1190 0 0 0.2 0.2 {}
 C {lab_pin.sym} 720 1110 0 0 {name=l63 lab=vdd_if}
 C {lab_pin.sym} 720 1170 0 0 {name=l64 lab=s3n}
-C {sg13g2_pr/cap_cmim.sym} 980 1140 0 0 {name=C5 model=cap_cmim w=24u l=24u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 980 1140 0 0 {name=C5 model=cap_cmim w=26u l=26u m=1 spiceprefix=X}
 T {sets the upper edge with the local loop} 1020 1190 0 0 0.2 0.2 {}
 C {lab_pin.sym} 980 1110 0 0 {name=l65 lab=s3p}
 C {lab_pin.sym} 980 1170 0 0 {name=l66 lab=s3n}
@@ -151,7 +151,7 @@ C {sg13g2_pr/rppd.sym} 980 1360 0 0 {name=R10 w=1e-6 l=15.4u model=rppd body=vss
 T {load, matches its twin} 1020 1410 0 0 0.2 0.2 {}
 C {lab_pin.sym} 980 1330 0 0 {name=l81 lab=vdd_if}
 C {lab_pin.sym} 980 1390 0 0 {name=l82 lab=out_n}
-C {sg13g2_pr/cap_cmim.sym} 1240 1360 0 0 {name=C6 model=cap_cmim w=22u l=22u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1240 1360 0 0 {name=C6 model=cap_cmim w=24u l=24u m=1 spiceprefix=X}
 T {sets the upper edge with the local loop} 1280 1410 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1240 1330 0 0 {name=l83 lab=out_p}
 C {lab_pin.sym} 1240 1390 0 0 {name=l84 lab=out_n}
@@ -163,7 +163,7 @@ C {sg13g2_pr/rppd.sym} 980 1580 0 0 {name=R14 w=1e-6 l=3.6u model=rppd body=vss 
 T {lo filter, matches r13} 1020 1630 0 0 0.2 0.2 {}
 C {lab_pin.sym} 980 1550 0 0 {name=l87 lab=in_n}
 C {lab_pin.sym} 980 1610 0 0 {name=l88 lab=filt_n}
-C {sg13g2_pr/cap_cmim.sym} 1240 1580 0 0 {name=C7 model=cap_cmim w=14u l=14u m=1 spiceprefix=X}
-T {lo filter, pole near 110 mhz with the mixer loads} 1280 1630 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1240 1580 0 0 {name=C7 model=cap_cmim w=24u l=24u m=1 spiceprefix=X}
+T {lo filter, pole near 40 mhz with the mixer loads stands in for the mixer's old ripple pole} 1280 1630 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1240 1550 0 0 {name=l89 lab=filt_p}
 C {lab_pin.sym} 1240 1610 0 0 {name=l90 lab=filt_n}

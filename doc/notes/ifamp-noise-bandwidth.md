@@ -13,3 +13,20 @@ The edge is shaped by stages 3 and 4, whose local feedback makes a complex pole 
 Attempt 2 took the stage 3 and 4 poles off the capacitor corner, but the mixer pole and the loads still follow it, and the edge became gradual, so the noise bandwidth grew. Raising the local loop gain from 0.6 to 0.84 (feedback resistors of 85 um) lowered the upper edge at slow_cold below 26 MHz and was not kept.
 
 A noise bandwidth under 28 MHz at every corner needs a pole frequency that does not follow R times C. One way is a bias current for the IF stages taken from a switched capacitor clocked by the 16 MHz reference, so that gm/C is set by the reference frequency and a capacitor ratio. Another is a trim of the stage 3 and 4 capacitors. Both change the bias or add a control, and neither was drawn.
+
+## After the mixer's ripple pole moved
+
+The mixer's ripple capacitor was reduced so that its output pole sits near 100 MHz, and the `ifamp` bench's upper edge rose to 44.0, 34.9 and 54.5 MHz at tt, slow_cold and fast_hot. Scaling the stage 3 and 4 capacitors alone could not bring the edges back, because the response then lacks the third real pole. With the edge held at 26 MHz at slow_cold, the noise bandwidth at tt stayed near 34 MHz.
+
+The LO filter capacitor C7 was raised from 14 um to 24 um squares, which puts the filter's pole near 40 MHz with the mixer loads and takes the place of the mixer's old pole. C5 and C6 went to 26 um and 24 um squares. The pole still follows rppd times cmim.
+
+| Corner | Upper edge (MHz) | Noise bandwidth (MHz) |
+|---|---|---|
+| tt | 32.3 | 31.9 |
+| slow_cold | 26.2 | 25.6 |
+| fast_hot | 39.2 | 39.4 |
+| slow_cold_bcs | 37.3 | 36.4 |
+| slow_hot | 26.2 | 26.0 |
+| fast_hot_wcs | 27.0 | 27.3 |
+| fast_hot_low | 36.1 | 36.5 |
+| fast_cold_wcs | 28.9 | 28.1 |
