@@ -1,7 +1,7 @@
 Design review
 =============
 
-Before design work the architecture was checked against concrete cases worked by hand, with headroom, range, start-up and run time at the worst corner. A later reading of the architecture and the specification added five cases, and a review of the first receiver, with short benches run at tt and at crossed corners, added nine more, the last nine rows below. Each fault is kept with the failing case, its severity, the fix, and the bench or test that covers it. The status is that of the design at the commit that holds this file.
+Before design work the architecture was checked against concrete cases worked by hand, with headroom, range, start-up and run time at the worst corner. A later reading of the architecture and the specification added five cases, and a review of the first receiver, with short benches run at tt and at crossed corners, added nine more. A third review ran the whole receiver at the crossings, in mismatch and with supply and enable rising together, and added the last thirteen rows, of which the issue on the receive chain takes three and later issues the rest. Each fault is kept with the failing case, its severity, the fix, and the bench or test that covers it. The status is that of the design at the commit that holds this file.
 
 .. list-table::
    :header-rows: 1
@@ -112,6 +112,71 @@ Before design work the architecture was checked against concrete cases worked by
      - The LNA device left triode through a PMOS bleed that carries a third of its current, and an RC section at the IF amplifier's input keeps the LO off the first IF pair. The gain window holds at the locked corners but not at the crossings, and the noise bandwidth is open (case 11). The model chooses the strapped code.
      - Project rows on the ``noise`` bench's conversion gain and the ``ifamp`` bench's noise bandwidth at every corner, and the model's rows.
      - The model's rows are met at every locked corner and mismatch sample with code 0001 strapped. The gain window is not: with the ``noise`` bench's image-side tone moved away from the signal, the gain is 65.8 to 69.1 dB at the locked corners and 64.1 to 71.6 dB over the crossings, and both rows are pending.
+   * - The detector decides wrongly at two crossings. The trip of code 0001 is zero on the detector bench at slow_hot and fast_hot_low, and the whole receiver reads the 101 pattern as 1, 1, 1 at slow_hot and fast_cold_wcs, because the offset through R5 follows ``vdd_det`` and the IF output's common mode while the followers' current-ratio term follows n Ut.
+     - High
+     - An offset that follows neither ``vdd_det`` nor the common mode nor n Ut, with the followers at equal current density, and detector benches fed at the IF amplifier's own output common mode.
+     - ``crossed_detector_101`` in ``signoff/crossed.toml``, and the detector's decisions and a no-input case at every locked corner and crossing on benches at the IF amplifier's common mode.
+     - Open, taken by the issue on the detector's trip. ``crossed_detector_101`` is in ``signoff/pending``.
+   * - The comparator's untrimmed offset can take the whole trip at fast_hot, where 150 mV of envelope gives only about 17 mV at the comparator.
+     - High
+     - The envelope reaches the comparator with a gain of at least 2, so that the decision trip's spread over ten samples is at most a tenth of its nominal value.
+     - The detector's mismatch rows at all three locked corners, with the lowest and highest sample held to the model's window.
+     - Open, taken by the issue on the detector's trip. The mismatch rows run at tt only.
+   * - At slow_cold the trip leaves little room for misses under mismatch (0.58 to 0.61 of the 232 mV envelope at -70 dBm in five samples).
+     - Medium
+     - As in the case above, with the strapped code chosen again by the model.
+     - The model's mismatch rows at the locked corners.
+     - Open, taken by the issue on the detector's trip.
+   * - The conversion gain spreads by 7.5 dB over the crossings (64.1 to 71.6 dB), because the signal devices sit near weak inversion on a current that does not make their gm follow 1/R.
+     - High
+     - The LNA's common-gate device and the mixer's transconductor are biased from constant-gm loops built from units of their own type and length, with the loop devices' drains matched, so each gain is a ratio of rppd resistors. Over the eight corners the LNA's share spreads 1.3 dB and the mixer's 0.8 dB, against 2.5 and 2.2 dB before. The IF amplifier's share still spreads 3.0 dB. Its gain could not be made a ratio in two designs (case 25).
+     - ``conversion_gain`` at the locked corners, ``crossed_gain`` at every crossing, and the ``loops`` bench's rows on the two new loops.
+     - ``conversion_gain`` is met (66.8 to 68.8 dB). ``crossed_gain`` is unmet at fast_hot_low (66.0 dB) and fast_cold_wcs (69.8 dB), a spread of 3.8 dB over all eight corners, and stands in ``signoff/pending``.
+   * - Supply and enable rising together leave the controller unreset, because the rail-good cell compares ``vdd_dig`` with ``vdd``.
+     - High
+     - ``rst_n`` is released only after ``vdd`` passes a level referred to ``vss`` near 1.0 V, with hysteresis, and ``vdd_dig`` is up.
+     - A ``powerup`` bench that ramps ``vdd`` with ``enable`` high at slow_cold and fast_hot.
+     - Open, taken by the issue on power-up.
+   * - The header drop is read at the typical currents at every corner.
+     - Medium
+     - Each rail is loaded with its block's current at that corner.
+     - The header row at every locked corner and crossing.
+     - Open, taken by the issue on power-up.
+   * - Some rows check less than their names say. ``bias_zero_state`` passes when its initial condition is lost, and the detector bench's pattern sits at 0.35 V, above the 232 mV envelope of -70 dBm at two corners.
+     - Medium
+     - The zero state is shown reached before the escape is measured, and the detector bench's low pattern sits at the lowest -70 dBm envelope.
+     - A run whose initial condition is dropped fails ``bias_zero_state``, and the detector bench's low pattern at that envelope.
+     - Open, taken by the issues on the detector's trip and on power-up.
+   * - A trip from the reference's current into a like resistor is not constant, because I R of a constant-gm reference follows its overdrive (0.67 to 1.46 of typical between slow_cold and fast_hot).
+     - High
+     - The trip comes from a temperature-stable voltage across a resistor ratio, or follows the chain's gain through the replica.
+     - The detector's trip rows at every locked corner and crossing, and the model's window printed at each.
+     - Open, taken by the issue on the detector's trip. The model prints the window (T_min, A/2 and W) at every corner.
+   * - The window at fast_hot is smaller than the plan's allowances: A/2 over the noise condition is about 1.5 there, and a 3 dB gain window takes 1.41 of it.
+     - High
+     - The model prints A, sigma, N, T_min, A/2, W and the share of a 3 dB gain window at every corner and sample, and ``make budget`` prints the same at the crossings. The noise bandwidth under 28 MHz needs a pole that follows the reference clock or a calibrated code. Three such designs were drawn and none was kept (note 'IF edge tuned from the reference clock, not kept'). The detector's memory and gain belong to the issue on the detector's trip.
+     - The model's room figures at every locked corner, ``make budget`` at the crossings, ``ifamp_noise_bandwidth`` and ``crossed_noise_bandwidth``.
+     - The room is printed and tabled in the README. The noise bandwidth is unmet at tt (31.9 MHz), fast_hot (39.4 MHz), slow_cold_bcs, fast_hot_low and fast_cold_wcs, and stands in ``signoff/pending``.
+   * - Biasing the IF pairs for gm proportional to 1/R does not hold 3 dB, because the pairs sit near an inversion coefficient of 2.
+     - High
+     - A constant-gm loop of the pairs' own device held gm times the load within 8.4 to 9.4, yet the cell's gain spread 5.2 dB, because each pair runs at a drain-source voltage equal to its gate-source voltage and its output conductance times the load moves from 0.47 to 0.96 (note 'IF gain against the pairs' output conductance'). A servo on a replica's gain was drawn with the reference-tuned loads and did not settle or latched (case above). The IF amplifier keeps its tails on ``vbn``.
+     - ``conversion_gain`` and ``crossed_gain``.
+     - Open. The IF amplifier's share of the gain spreads 3.0 dB, most of the 3.8 dB left.
+   * - A slow supply ramp calibrates below the range, and the VCO's pushing of about -36 to -45 MHz per volt then moves the LO off channel.
+     - High
+     - The reset level sits near the bottom of the operating range with hysteresis, and the datasheet requires ``vdd`` settled before ``enable`` rises and gives the pushing and the allowed supply step after calibration.
+     - The ``powerup`` bench with a fast and a slow ramp and a dip.
+     - Open, taken by the issue on power-up.
+   * - The array's 3 MHz margin is held on the core alone, while the receiver's LO chain reads 2.0 to 3.4 MHz lower at code 0.
+     - High
+     - The crossed array rows move to the receiver's LO chain with the drawn divider, and the array is centred again.
+     - The ``array`` rows at every crossing in ``signoff/crossed.toml``.
+     - Open, taken by the issue on the drawn divider. ``array_margin`` is in ``signoff/pending``.
+   * - The LO benches read the LO 1.1 to 1.5 MHz low, because the trapezoidal method's phase error slows an oscillator by about (omega h) squared over 12 at a 25 ps step.
+     - Medium
+     - The rows that decide the array's ends at the crossings run at a 10 ps maximum step.
+     - Those rows, and one run at 25, 10 and 5 ps recorded in a note.
+     - Open, taken by the issue on the drawn divider.
 
 Suggestions not taken
 ---------------------

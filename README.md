@@ -19,8 +19,8 @@ The receiver downconverts the channel to a 14 MHz IF with the LO at 854.3 MHz. I
 
 | Cell | Source | Function |
 |---|---|---|
-| `lna` | `xschem/lna.sch` | common-gate LNA with resistive load, matched to 50 ohm |
-| `mixer` | `xschem/mixer.sch` | single-balanced active mixer, LO taken from the tank |
+| `lna` | `xschem/lna.sch` | common-gate LNA with resistive load, matched to 50 ohm, biased by a constant-gm loop of its own device |
+| `mixer` | `xschem/mixer.sch` | single-balanced active mixer, LO taken from the tank, transconductor biased by a constant-gm loop of its own device |
 | `vco` | `xschem/vco.sch`, `layout/vco.tcl` | complementary cross-coupled LC VCO, 4-bit cap_cmim array and its drivers, fourteen fixed-bias varactors, drawn |
 | `divider` | `xschem/divider.sch` | CML divide-by-4 with CML to CMOS output |
 | `ifamp` | `xschem/ifamp.sch` | resistively loaded differential stages with DC-offset feedback |
@@ -115,6 +115,26 @@ The detector compares a peak follower of the IF output against a replica whose o
 | fast_hot | 233 mV | 98 mV | 0.42 | 27.7 mV | 6.6 | 0.04 to 1.19 us |
 
 The envelope is the model's: the available power of the 50 ohm source, times the gain from that power to the IF output, times the IF response at the channel's IF. The trip is the comparator's, untrimmed, from the model's own detector run. At the hot crossings at 1.08 V (slow_hot and fast_hot_low) the trip of code 0001 falls to zero and the detector decides high with no input. That row of `signoff/crossed.toml` is pending, because the offset follows `vdd_det` while the followers' current ratio follows n Ut, and neither strap nor resistor fixes both ends.
+
+### Receive chain
+
+The conversion gain from `rf_in` to the IF output must hold 66.5 to 69.5 dB at every locked corner and crossing. The LNA's common-gate device and the mixer's transconductor take their bias from constant-gm loops built from one-finger units of their own type and length (0.13 um), so their gm follows 1/R of an rppd resistor like their loads and each gain is a ratio of rppd resistors. In the LNA a unit diode and eight units over an rppd are closed by a PMOS mirror, a wide cascode keeps the degenerated device's drain voltage off the supply, and the loop feeds the replica that sets the common-gate device's gate. The LNA's PMOS bleed is gone. In the mixer the two loop devices have their drains on matched PMOS diodes, because at 0.13 um the drain current rises about 60% from 0.3 to 0.7 V of drain voltage, the tail is an rppd resistor, and the switch bias comes from a replica stack. The mixer's ripple capacitor now puts its pole near 100 MHz, and a larger capacitor in the IF amplifier's input filter takes over the role of its old 35 MHz pole. The `loops` bench breaks each new loop at a gate with a series voltage and a shunt current and prints its return ratio at every locked corner.
+
+The shares of the gain over the eight corners, from the `noise` bench (the LNA's share is the gain from `rf_in` to the transconductor gate), before the change in the CI run of bc1147c and after it in the CI run of CIRUN:
+
+| Corner | LNA | Mixer | IF amplifier | Conversion gain |
+|---|---|---|---|---|
+| tt | 10.8 to 11.0 dB | 11.7 to 10.7 dB | 46.7 to 46.7 dB | 69.1 to 68.4 dB |
+| slow_cold | 9.8 to 10.6 dB | 10.0 to 10.3 dB | 46.1 to 45.9 dB | 65.8 to 66.8 dB |
+| fast_hot | 10.6 to 11.1 dB | 9.8 to 10.8 dB | 46.7 to 46.9 dB | 67.1 to 68.8 dB |
+| slow_cold_bcs | 9.2 to 10.4 dB | 10.5 to 10.9 dB | 45.5 to 45.5 dB | 65.2 to 66.8 dB |
+| slow_hot | 9.8 to 10.7 dB | 11.1 to 10.4 dB | 46.3 to 46.1 dB | 67.2 to 67.2 dB |
+| fast_hot_wcs | 11.3 to 11.6 dB | 10.2 to 10.4 dB | 47.0 to 47.0 dB | 68.5 to 68.9 dB |
+| fast_hot_low | 9.4 to 10.4 dB | 9.8 to 10.6 dB | 44.9 to 45.0 dB | 64.1 to 66.0 dB |
+| fast_cold_wcs | 11.7 to 11.7 dB | 12.0 to 10.1 dB | 48.0 to 47.9 dB | 71.6 to 69.8 dB |
+| Spread | 2.5 to 1.3 dB | 2.2 to 0.8 dB | 3.0 to 3.0 dB | 7.5 to 3.8 dB |
+
+The conversion gain now holds its window at the locked corners and misses it at fast_hot_low and fast_cold_wcs. What is left is the IF amplifier's, whose tails still take `vbn`. Its gain rises by 1.7 dB from 1.08 to 1.32 V, because the bias reference's current rises 11.5% with its supply, and it also follows temperature and the output conductance of its 0.13 um pairs, which run at a drain-source voltage equal to their gate-source voltage. A constant-gm loop of the pairs' own device held gm R within 8.4 to 9.4 but spread the gain 5.2 dB, an IF reference of the cell's own with 4 um devices moved the spread from 2.6 to 2.9 dB, and three designs that tune the loads from the reference clock with a gain servo did not settle (notes 'IF gain against the pairs' output conductance', 'IF gain against the supply' and 'IF edge tuned from the reference clock, not kept'). The row `crossed_gain` stands in `signoff/pending`. The NF fell by 0.1 to 1.7 dB with the new LNA bias.
 
 ### Room for the trip
 
