@@ -98,61 +98,61 @@ C {sg13g2_pr/cap_cpara.sym} 1240 920 0 0 {name=C11 model=cparasitic C=20f spicep
 T {wire} 1280 970 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1240 890 0 0 {name=l45 lab=common}
 C {lab_pin.sym} 1240 950 0 0 {name=l46 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 1140 0 0 {name=M4 l=0.13u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {gm reference, one m1 finger at half width} 240 1190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 1140 0 0 {name=M4 l=0.13u w=10u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {gm reference, four half-width m1 fingers, so its offset stays small in mismatch} 240 1190 0 0 0.2 0.2 {}
 C {lab_pin.sym} 220 1110 0 1 {name=l47 lab=drain_unit}
 C {lab_pin.sym} 180 1140 0 0 {name=l48 lab=loop_gate}
 C {lab_pin.sym} 220 1170 0 1 {name=l49 lab=replica}
 C {lab_pin.sym} 220 1140 0 1 {name=l50 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 460 1140 0 0 {name=M5 l=0.13u w=10u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 460 1140 0 0 {name=M5 l=0.13u w=40u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {four m4 units against r5} 500 1190 0 0 0.2 0.2 {}
 C {lab_pin.sym} 480 1110 0 1 {name=l51 lab=drain_wide}
 C {lab_pin.sym} 440 1140 0 0 {name=l52 lab=loop_gate}
 C {lab_pin.sym} 480 1170 0 1 {name=l53 lab=degeneration}
 C {lab_pin.sym} 480 1140 0 1 {name=l54 lab=vss}
-C {sg13g2_pr/rppd.sym} 720 1140 0 0 {name=R5 w=1e-6 l=16e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 720 1140 0 0 {name=R5 w=1e-6 l=4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 T {sets gm of m4, same width as the loads} 760 1190 0 0 0.2 0.2 {}
 C {lab_pin.sym} 720 1110 0 0 {name=l55 lab=degeneration}
 C {lab_pin.sym} 720 1170 0 0 {name=l56 lab=replica}
-C {sg13g2_pr/rppd.sym} 980 1140 0 0 {name=R6 w=1e-6 l=10e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 980 1140 0 0 {name=R6 w=1e-6 l=2.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 T {replica of the tail, about 0.1 v} 1020 1190 0 0 0.2 0.2 {}
 C {lab_pin.sym} 980 1110 0 0 {name=l57 lab=replica}
 C {lab_pin.sym} 980 1170 0 0 {name=l58 lab=vss}
-C {sg13g2_pr/rppd.sym} 1240 1140 0 0 {name=R9 w=1e-6 l=16e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1240 1140 0 0 {name=R9 w=1e-6 l=4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 T {matches r5 so m4 and m5 see the same vds} 1280 1190 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1240 1110 0 0 {name=l59 lab=pmos_unit}
 C {lab_pin.sym} 1240 1170 0 0 {name=l60 lab=drain_unit}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 1360 0 0 {name=M6 l=1u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 1360 0 0 {name=M6 l=1u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {unit current sense} 240 1410 0 0 0.2 0.2 {}
 C {lab_pin.sym} 220 1330 0 1 {name=l61 lab=vdd_mix}
 C {lab_pin.sym} 180 1360 0 0 {name=l62 lab=pmos_unit}
 C {lab_pin.sym} 220 1390 0 1 {name=l63 lab=pmos_unit}
 C {lab_pin.sym} 220 1360 0 1 {name=l64 lab=vdd_mix}
-C {sg13g2_pr/sg13_lv_pmos.sym} 460 1360 0 0 {name=M7 l=1u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 460 1360 0 0 {name=M7 l=1u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {wide current sense, matches m6} 500 1410 0 0 0.2 0.2 {}
 C {lab_pin.sym} 480 1330 0 1 {name=l65 lab=vdd_mix}
 C {lab_pin.sym} 440 1360 0 0 {name=l66 lab=drain_wide}
 C {lab_pin.sym} 480 1390 0 1 {name=l67 lab=drain_wide}
 C {lab_pin.sym} 480 1360 0 1 {name=l68 lab=vdd_mix}
-C {sg13g2_pr/sg13_lv_pmos.sym} 720 1360 0 0 {name=M8 l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 720 1360 0 0 {name=M8 l=1u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {half of the unit current} 760 1410 0 0 0.2 0.2 {}
 C {lab_pin.sym} 740 1330 0 1 {name=l69 lab=vdd_mix}
 C {lab_pin.sym} 700 1360 0 0 {name=l70 lab=pmos_unit}
 C {lab_pin.sym} 740 1390 0 1 {name=l71 lab=sink_gate}
 C {lab_pin.sym} 740 1360 0 1 {name=l72 lab=vdd_mix}
-C {sg13g2_pr/sg13_lv_nmos.sym} 980 1360 0 0 {name=M9 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 980 1360 0 0 {name=M9 l=1u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {sink mirror input} 1020 1410 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1000 1330 0 1 {name=l73 lab=sink_gate}
 C {lab_pin.sym} 960 1360 0 0 {name=l74 lab=sink_gate}
 C {lab_pin.sym} 1000 1390 0 1 {name=l75 lab=vss}
 C {lab_pin.sym} 1000 1360 0 1 {name=l76 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1240 1360 0 0 {name=M10 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1240 1360 0 0 {name=M10 l=1u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {takes half the unit current from the loop gate} 1280 1410 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1260 1330 0 1 {name=l77 lab=loop_gate}
 C {lab_pin.sym} 1220 1360 0 0 {name=l78 lab=sink_gate}
 C {lab_pin.sym} 1260 1390 0 1 {name=l79 lab=vss}
 C {lab_pin.sym} 1260 1360 0 1 {name=l80 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 1580 0 0 {name=M11 l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 1580 0 0 {name=M11 l=1u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {gives half the wide current to the loop gate} 240 1630 0 0 0.2 0.2 {}
 C {lab_pin.sym} 220 1550 0 1 {name=l81 lab=vdd_mix}
 C {lab_pin.sym} 180 1580 0 0 {name=l82 lab=drain_wide}
@@ -176,18 +176,18 @@ C {lab_pin.sym} 1000 1550 0 1 {name=l93 lab=startup}
 C {lab_pin.sym} 960 1580 0 0 {name=l94 lab=sink_gate}
 C {lab_pin.sym} 1000 1610 0 1 {name=l95 lab=vss}
 C {lab_pin.sym} 1000 1580 0 1 {name=l96 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1240 1580 0 0 {name=M13 l=1u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1240 1580 0 0 {name=M13 l=1u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {unit current for the switch bias} 1280 1630 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1260 1550 0 1 {name=l97 lab=vdd_mix}
 C {lab_pin.sym} 1220 1580 0 0 {name=l98 lab=pmos_unit}
 C {lab_pin.sym} 1260 1610 0 1 {name=l99 lab=bias_sw}
 C {lab_pin.sym} 1260 1580 0 1 {name=l100 lab=vdd_mix}
-C {sg13g2_pr/rppd.sym} 200 1800 0 0 {name=R10 w=1e-6 l=50e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 200 1800 0 0 {name=R10 w=1e-6 l=12.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 T {lifts the common node above the tail for m1} 240 1850 0 0 0.2 0.2 {}
 C {lab_pin.sym} 200 1770 0 0 {name=l101 lab=bias_sw}
 C {lab_pin.sym} 200 1830 0 0 {name=l102 lab=switch_replica}
-C {sg13g2_pr/sg13_lv_nmos.sym} 460 1800 0 0 {name=M14 l=0.13u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {switch replica at the switch density} 500 1850 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 460 1800 0 0 {name=M14 l=0.13u w=10u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {switch replica at the switch density, four units like m4} 500 1850 0 0 0.2 0.2 {}
 C {lab_pin.sym} 480 1770 0 1 {name=l103 lab=switch_replica}
 C {lab_pin.sym} 440 1800 0 0 {name=l104 lab=switch_replica}
 C {lab_pin.sym} 480 1830 0 1 {name=l105 lab=replica}
