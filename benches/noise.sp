@@ -180,6 +180,9 @@ set f_noise_img_value = $&f_noise_img
 delete all
 alter rholdp 10
 alter rholdn 10
+* the vco rail is cut for the held-switch operating point: with the oscillator in it the
+* bias loops of the lna and mixer sent ngspice to its slow transient operating point at slow_cold
+alter rvco 1g
 op
 echo "gate_p_held_v = $&v(xmix.gate_p)"
 echo "gate_n_held_v = $&v(xmix.gate_n)"
