@@ -537,7 +537,7 @@ The following are not covered or do not meet their rows:
 
 - There is no image rejection. The image at 840.3 MHz reaches the IF with the same gain as the channel, and the noise figure includes its noise. Any rejection must come from a filter on the board.
 - The IF noise bandwidth is 31.9 MHz at tt and 39.4 MHz at fast_hot against the project's 28 MHz, and 36.4 to 36.5 MHz at the bcs crossings. Each IF pole follows an rppd resistor times a cap_cmim capacitor, which move together by about 1.5 times between the wcs and bcs corners. Three RC attempts and three designs that tune the edge from the reference clock did not close it. The rows stand unmet in ``signoff/pending``.
-- The conversion gain spans 66.8 to 68.8 dB at the locked corners and 66.0 dB (fast_hot_low) to 69.8 dB (fast_cold_wcs) at the crossed corners, against the project's window of 66.5 to 69.5 dB. The LNA and the mixer hold their gains as ratios of resistors, and the rest of the spread is the IF amplifier's, which follows the supply, temperature and its pairs' output conductance. The crossed row stands unmet in ``signoff/pending``.
+- The conversion gain spans 66.6 to 68.7 dB at the locked corners and 65.9 dB (fast_hot_low) to 69.5 dB (fast_cold_wcs) at the crossed corners, against the project's window of 66.5 to 69.5 dB. The LNA and the mixer hold their gains as ratios of resistors, and the rest of the spread is the IF amplifier's, which follows the supply, temperature and its pairs' output conductance. The crossed row stands unmet in ``signoff/pending``.
 - At slow_hot and fast_hot_low (105 C, 1.08 V) the strapped code 0001 decides high with no input, so the receiver gives false marks there. The trip of the lowest codes is the difference of an offset that follows ``vdd_det`` and a current-ratio term that follows temperature, and at these two crossings it falls to zero. The row stands unmet in ``signoff/pending``. The model is run at the locked corners in CI, and ``make budget`` runs it without its LO chain run at the crossings, where its detector run decides high from the start at these two.
 - The whole-circuit ``wake`` bench was run at the three locked corners only. The crossed corners were run with the short block benches and the array rows, and mismatch with 10 samples of the detector, the divider and the model.
 - Apart from the controller routed by the flow, only the VCO core is drawn. The other blocks, the top level and the coil have no layout.

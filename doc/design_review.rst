@@ -129,9 +129,9 @@ Before design work the architecture was checked against concrete cases worked by
      - Open, taken by the issue on the detector's trip.
    * - The conversion gain spreads by 7.5 dB over the crossings (64.1 to 71.6 dB), because the signal devices sit near weak inversion on a current that does not make their gm follow 1/R.
      - High
-     - The LNA's common-gate device and the mixer's transconductor are biased from constant-gm loops built from units of their own type and length, with the loop devices' drains matched, so each gain is a ratio of rppd resistors. Over the eight corners the LNA's share spreads 1.3 dB and the mixer's 0.8 dB, against 2.5 and 2.2 dB before. The IF amplifier's share still spreads 3.0 dB. Its gain could not be made a ratio in two designs (case 25).
+     - The LNA's common-gate device and the mixer's transconductor are biased from constant-gm loops built from units of their own type and length, with the loop devices' drains matched, so each gain is a ratio of rppd resistors. Over the eight corners the LNA's share spreads 1.3 dB and the mixer's 0.8 dB, against 2.5 and 2.2 dB before. The IF amplifier's share still spreads 2.9 dB. Its gain could not be made a ratio in two designs (case 25).
      - ``conversion_gain`` at the locked corners, ``crossed_gain`` at every crossing, and the ``loops`` bench's rows on the two new loops.
-     - ``conversion_gain`` is met (66.8 to 68.8 dB). ``crossed_gain`` is unmet at fast_hot_low (66.0 dB) and fast_cold_wcs (69.8 dB), a spread of 3.8 dB over all eight corners, and stands in ``signoff/pending``.
+     - ``conversion_gain`` is met (66.6 to 68.7 dB). ``crossed_gain`` is unmet at fast_hot_low (65.9 dB) and fast_cold_wcs (69.52 dB), a spread of 3.6 dB over all eight corners, and stands in ``signoff/pending``.
    * - Supply and enable rising together leave the controller unreset, because the rail-good cell compares ``vdd_dig`` with ``vdd``.
      - High
      - ``rst_n`` is released only after ``vdd`` passes a level referred to ``vss`` near 1.0 V, with hysteresis, and ``vdd_dig`` is up.
@@ -161,7 +161,7 @@ Before design work the architecture was checked against concrete cases worked by
      - High
      - A constant-gm loop of the pairs' own device held gm times the load within 8.4 to 9.4, yet the cell's gain spread 5.2 dB, because each pair runs at a drain-source voltage equal to its gate-source voltage and its output conductance times the load moves from 0.47 to 0.96 (note 'IF gain against the pairs' output conductance'). A servo on a replica's gain was drawn with the reference-tuned loads and did not settle or latched (case above). The IF amplifier keeps its tails on ``vbn``.
      - ``conversion_gain`` and ``crossed_gain``.
-     - Open. The IF amplifier's share of the gain spreads 3.0 dB, most of the 3.8 dB left.
+     - Open. The IF amplifier's share of the gain spreads 2.9 dB, most of the 3.6 dB left.
    * - A slow supply ramp calibrates below the range, and the VCO's pushing of about -36 to -45 MHz per volt then moves the LO off channel.
      - High
      - The reset level sits near the bottom of the operating range with hysteresis, and the datasheet requires ``vdd`` settled before ``enable`` rises and gives the pushing and the allowed supply step after calibration.

@@ -120,21 +120,21 @@ The envelope is the model's: the available power of the 50 ohm source, times the
 
 The conversion gain from `rf_in` to the IF output must hold 66.5 to 69.5 dB at every locked corner and crossing. The LNA's common-gate device and the mixer's transconductor take their bias from constant-gm loops built from one-finger units of their own type and length (0.13 um), so their gm follows 1/R of an rppd resistor like their loads and each gain is a ratio of rppd resistors. In the LNA a unit diode and eight units over an rppd are closed by a PMOS mirror, a wide cascode keeps the degenerated device's drain voltage off the supply, and the loop feeds the replica that sets the common-gate device's gate. The LNA's PMOS bleed is gone. In the mixer the two loop devices have their drains on matched PMOS diodes, because at 0.13 um the drain current rises about 60% from 0.3 to 0.7 V of drain voltage, the tail is an rppd resistor, and the switch bias comes from a replica stack. The mixer's ripple capacitor now puts its pole near 100 MHz, and a larger capacitor in the IF amplifier's input filter takes over the role of its old 35 MHz pole. The `loops` bench breaks each new loop at a gate with a series voltage and a shunt current and prints its return ratio at every locked corner.
 
-The shares of the gain over the eight corners, from the `noise` bench (the LNA's share is the gain from `rf_in` to the transconductor gate), before the change in the CI run of bc1147c and after it in the CI run of CIRUN:
+The shares of the gain over the eight corners, from the `noise` bench (the LNA's share is the gain from `rf_in` to the transconductor gate), before the change in the CI run of bc1147c and after it in `signoff sim` runs of the `noise` bench on the cells of a35159e (fast_cold_wcs from the CI run of 1b23cf1, whose cells are the same):
 
 | Corner | LNA | Mixer | IF amplifier | Conversion gain |
 |---|---|---|---|---|
-| tt | 10.8 to 11.0 dB | 11.7 to 10.7 dB | 46.7 to 46.7 dB | 69.1 to 68.4 dB |
-| slow_cold | 9.8 to 10.6 dB | 10.0 to 10.3 dB | 46.1 to 45.9 dB | 65.8 to 66.8 dB |
-| fast_hot | 10.6 to 11.1 dB | 9.8 to 10.8 dB | 46.7 to 46.9 dB | 67.1 to 68.8 dB |
-| slow_cold_bcs | 9.2 to 10.4 dB | 10.5 to 10.9 dB | 45.5 to 45.5 dB | 65.2 to 66.8 dB |
-| slow_hot | 9.8 to 10.7 dB | 11.1 to 10.4 dB | 46.3 to 46.1 dB | 67.2 to 67.2 dB |
-| fast_hot_wcs | 11.3 to 11.6 dB | 10.2 to 10.4 dB | 47.0 to 47.0 dB | 68.5 to 68.9 dB |
-| fast_hot_low | 9.4 to 10.4 dB | 9.8 to 10.6 dB | 44.9 to 45.0 dB | 64.1 to 66.0 dB |
-| fast_cold_wcs | 11.7 to 11.7 dB | 12.0 to 10.1 dB | 48.0 to 47.9 dB | 71.6 to 69.8 dB |
-| Spread | 2.5 to 1.3 dB | 2.2 to 0.8 dB | 3.0 to 3.0 dB | 7.5 to 3.8 dB |
+| tt | 10.8 to 11.0 dB | 11.7 to 10.6 dB | 46.7 to 46.7 dB | 69.1 to 68.2 dB |
+| slow_cold | 9.8 to 10.6 dB | 10.0 to 10.1 dB | 46.1 to 45.9 dB | 65.8 to 66.6 dB |
+| fast_hot | 10.6 to 11.1 dB | 9.8 to 10.7 dB | 46.7 to 46.9 dB | 67.1 to 68.7 dB |
+| slow_cold_bcs | 9.2 to 10.4 dB | 10.5 to 10.7 dB | 45.5 to 45.5 dB | 65.2 to 66.6 dB |
+| slow_hot | 9.8 to 10.7 dB | 11.1 to 10.3 dB | 46.3 to 46.1 dB | 67.2 to 67.1 dB |
+| fast_hot_wcs | 11.3 to 11.5 dB | 10.2 to 10.2 dB | 47.0 to 47.0 dB | 68.5 to 68.8 dB |
+| fast_hot_low | 9.4 to 10.4 dB | 9.8 to 10.5 dB | 44.9 to 45.0 dB | 64.1 to 65.9 dB |
+| fast_cold_wcs | 11.7 to 11.7 dB | 12.0 to 9.9 dB | 48.0 to 47.9 dB | 71.6 to 69.5 dB |
+| Spread | 2.5 to 1.3 dB | 2.2 to 0.8 dB | 3.0 to 2.9 dB | 7.5 to 3.6 dB |
 
-The conversion gain now holds its window at the locked corners and misses it at fast_hot_low and fast_cold_wcs. What is left is the IF amplifier's, whose tails still take `vbn`. Its gain rises by 1.7 dB from 1.08 to 1.32 V, because the bias reference's current rises 11.5% with its supply, and it also follows temperature and the output conductance of its 0.13 um pairs, which run at a drain-source voltage equal to their gate-source voltage. A constant-gm loop of the pairs' own device held gm R within 8.4 to 9.4 but spread the gain 5.2 dB, an IF reference of the cell's own with 4 um devices moved the spread from 2.6 to 2.9 dB, and three designs that tune the loads from the reference clock with a gain servo did not settle (notes 'IF gain against the pairs' output conductance', 'IF gain against the supply' and 'IF edge tuned from the reference clock, not kept'). The row `crossed_gain` stands in `signoff/pending`. The NF fell by 0.1 to 1.7 dB with the new LNA bias.
+The conversion gain now holds its window at the locked corners (66.6 to 68.7 dB) and misses it at fast_hot_low (65.9 dB) and, by 0.03 dB, at fast_cold_wcs (69.52 dB). What is left is the IF amplifier's, whose tails still take `vbn`. Its gain rises by 1.7 dB from 1.08 to 1.32 V, because the bias reference's current rises 11.5% with its supply, and it also follows temperature and the output conductance of its 0.13 um pairs, which run at a drain-source voltage equal to their gate-source voltage. A constant-gm loop of the pairs' own device held gm R within 8.4 to 9.4 but spread the gain 5.2 dB, an IF reference of the cell's own with 4 um devices moved the spread from 2.6 to 2.9 dB, and three designs that tune the loads from the reference clock with a gain servo did not settle (notes 'IF gain against the pairs' output conductance', 'IF gain against the supply' and 'IF edge tuned from the reference clock, not kept'). The row `crossed_gain` stands in `signoff/pending`. The NF estimate fell by 0.7 to 1.9 dB at the eight corners (10.3, 10.1 and 10.6 dB at tt, slow_cold and fast_hot), mostly with the new LNA bias.
 
 ### Room for the trip
 
@@ -154,6 +154,21 @@ Before the receive chain was changed, with the locked corners from the CI run of
 | fast_cold_wcs | 71.6 dB | 331 mV | 32.0 mV | 15.5 | 74 mV | 166 mV | 2.23 | 1.08 | 179 mV |
 
 At the locked corners the model takes the IF at the code that its search selects. At the crossings it has no LO chain run and takes the IF at 14 MHz moved by the 10.7 MHz LO error budget to its worse side (24.7 MHz), which lowers A by 0.9 to 1.6 dB against a 14 MHz IF. At slow_hot and fast_hot_low the detector decides high with no input, so the model has no trip there, and at fast_hot_wcs its detector run stops at 14.4 us with a time step too small at `vdd_det`. The gain's spread alone takes the whole room or more at every row where W is known.
+
+After the change, on the cells of a35159e, with every row from the model without its LO chain run (the locked corners from `benches/model_rates.toml` and the crossings from `make budget`), so that every row takes its IF at 24.7 MHz. The share is that of the gain's spread over the eight rows, now 3.6 dB or a factor of 1.52.
+
+| Corner | Gain | A | sigma | N | T_min | A/2 | W | Share of W | Trip |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 68.2 dB | 244 mV | 24.0 mV | 11.4 | 60 mV | 122 mV | 2.04 | 0.58 | 129 mV |
+| slow_cold | 66.6 dB | 192 mV | 18.7 mV | 13.0 | 45 mV | 96 mV | 2.13 | 0.55 | 136 mV |
+| fast_hot | 68.7 dB | 255 mV | 27.4 mV | 8.1 | 74 mV | 127 mV | 1.73 | 0.76 | 98 mV |
+| slow_cold_bcs | 66.6 dB | 206 mV | 19.3 mV | 10.6 | 49 mV | 103 mV | 2.11 | 0.56 | 136 mV |
+| slow_hot | 67.1 dB | 206 mV | 23.1 mV | 10.3 | 59 mV | 103 mV | 1.75 | 0.74 | none (the comparator decided high from the start of the ramp) |
+| fast_hot_wcs | 68.8 dB | 246 mV | 26.3 mV |  |  | 123 mV |  |  | none (ngspice exited with 1) |
+| fast_hot_low | 65.9 dB | 186 mV | 19.8 mV | 6.8 | 56 mV | 93 mV | 1.67 | 0.81 | none (the comparator decided high from the start of the ramp) |
+| fast_cold_wcs | 69.5 dB | 273 mV | 24.4 mV | 14.7 | 57 mV | 137 mV | 2.39 | 0.48 | 179 mV |
+
+The room at fast_hot grew from 1.48 to 1.73, because the lower NF and the higher gain there raise A/sigma, and the gain's spread now takes half to four fifths of the room instead of all of it. The trip of code 0001 still lies above A/2 at slow_cold, slow_cold_bcs and fast_cold_wcs on this 24.7 MHz basis and fails at the two hot crossings at 1.08 V, and the detector's own drift, mismatch and offset still have to fit in what is left. Those belong to the issue on the detector's trip.
 
 ### Model of errors and noise
 
@@ -250,6 +265,7 @@ The project needs these tools on the path: xschem, ngspice with XSPICE and d_cos
 | `make logic` | the controller's bench and reset test in Icarus |
 | `make flow` | the controller through the stock OpenROAD flow, with its slack and violations |
 | `make model-rates` | the model's rates at tt without the LO chain run, failing when the miss rate is over 1e-3 (the planted DAC fault's check) |
+| `make budget` | the model without its LO chain run at the five crossed corners, and the table of the room for the trip from them and the last `signoff run` of `signoff/talwake.toml`, outside CI |
 | `make datasheet-plots` | the datasheet's curves from the last `signoff run` of `signoff/talwake.toml` |
 | `make crossed` | every short bench at the five crossed corners, outside CI (see `doc/crossed.rst`) |
 | `make test` | unit tests of the model, the controller bench's and the flow's readers, and the bench measurements |
