@@ -168,7 +168,7 @@ After the change, on the cells of a35159e, with every row from the model without
 | fast_hot_low | 65.9 dB | 186 mV | 19.8 mV | 6.8 | 56 mV | 93 mV | 1.67 | 0.81 | none (the comparator decided high from the start of the ramp) |
 | fast_cold_wcs | 69.5 dB | 273 mV | 24.4 mV | 14.7 | 57 mV | 137 mV | 2.39 | 0.48 | 179 mV |
 
-The room at fast_hot grew from 1.48 to 1.73, because the lower NF and the higher gain there raise A/sigma, and the gain's spread now takes half to four fifths of the room instead of all of it. The trip of code 0001 still lies above A/2 at slow_cold, slow_cold_bcs and fast_cold_wcs on this 24.7 MHz basis and fails at the two hot crossings at 1.08 V, and the detector's own drift, mismatch and offset still have to fit in what is left. Those belong to the issue on the detector's trip.
+The room at fast_hot grew from 1.48 to 1.73, because the lower NF and the higher gain there raise A/sigma, and the gain's spread now takes half to four fifths of the room instead of all of it. The trip of code 0001 lies above A/2 at tt, slow_cold, slow_cold_bcs and fast_cold_wcs on this 24.7 MHz basis and fails at the two hot crossings at 1.08 V, and the detector's own drift, mismatch and offset still have to fit in what is left. Those belong to the issue on the detector's trip.
 
 ### Model of errors and noise
 
