@@ -1,19 +1,21 @@
 #!/usr/bin/env python3
 import os
-import re
 import subprocess
 import sys
 from pathlib import Path
 
-# each bias loop is broken at one gate and probed with a series voltage and a shunt current (Tian):
-# the cell, the device line whose gate moves to the probe's far side, and the node it leaves
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from model.runs import RunError, failures, read_figures  # noqa: E402
+
+# each bias loop is broken at one node and probed with a series voltage and a shunt current (Tian):
+# the cell, the node, and the device lines whose gates move to the probe's far side
 LOOPS = {
-    "lna_loop": ("lna", "XM7 loop_d loop_a loop_s", "loop_a"),
-    "lna_cascode_loop": ("lna", "XM8 mirror replica loop_d", "replica"),
-    "mixer_loop": ("mixer", "XM4 drain_unit loop_gate replica", "loop_gate"),
+    "lna_loop": ("lna", "loop_a", ["XM7 loop_d loop_a loop_s"]),
+    "lna_cascode_loop": ("lna", "replica", ["XM8 mirror replica loop_d"]),
+    "mixer_loop": ("mixer", "loop_gate", ["XM4 drain_unit loop_gate replica", "XM5 drain_wide loop_gate degeneration"]),
 }
 INSTANCES = {"lna": "xlna", "mixer": "xmix"}
-PARTNERS = {"mixer_loop": ["XM5 drain_wide loop_gate degeneration"]}
 
 FRONT_END = """
 vsup sup 0 {vdd}
@@ -67,15 +69,16 @@ end
 """
 
 
-def split(netlist, cell, device, node):
-    """The cell's netlist with the device's gate moved to a probe node behind a series source."""
+def split(netlist, cell, node, devices):
+    """The cell's netlist with the devices' gates moved to a probe node behind a series source."""
     start = netlist.index(f".subckt {cell} ")
     end = netlist.index(".ends", start)
     body = netlist[start:end]
-    if body.count(device) != 1:
-        raise SystemExit(f"{cell}: '{device}' is not found once")
-    words = device.split()
-    body = body.replace(device, " ".join([words[0], words[1], "probe_far"] + words[3:]))
+    for device in devices:
+        if body.count(device) != 1:
+            raise RunError(f"{cell}: '{device}' is not found once")
+        words = device.split()
+        body = body.replace(device, " ".join([words[0], words[1], "probe_far"] + words[3:]))
     return netlist[:start] + body + f"vprobe {node} probe_far dc 0 ac 0\niprobe 0 {node} dc 0 ac 0\n" \
         + netlist[end:]
 
@@ -85,34 +88,27 @@ def main():
     netlist_path = os.environ.get("SIGNOFF_NETLIST")
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     if not header or not netlist_path:
-        raise SystemExit("SIGNOFF_HEADER and SIGNOFF_NETLIST are not set")
+        raise RunError("SIGNOFF_HEADER and SIGNOFF_NETLIST are not set")
     netlist = Path(netlist_path).read_text()
-    failed = False
-    for name, (cell, device, node) in LOOPS.items():
-        broken = split(netlist, cell, device, node)
-        for partner in PARTNERS.get(name, []):
-            start = broken.index(f".subckt {cell} ")
-            words = partner.split()
-            broken = broken[:start] + broken[start:].replace(
-                partner, " ".join([words[0], words[1], "probe_far"] + words[3:]), 1)
+    for name, (cell, node, devices) in LOOPS.items():
         run = folder / name
         run.mkdir(parents=True, exist_ok=True)
-        (run / "cells.spice").write_text(broken)
+        (run / "cells.spice").write_text(split(netlist, cell, node, devices))
         deck = f"talwake {name} return ratio\n.include {header}\n.include cells.spice\n" + FRONT_END \
             + CONTROL.format(node=f"{INSTANCES[cell]}.{node}", inst=INSTANCES[cell], name=name)
         (run / "run.sp").write_text(deck)
         result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=run, text=True,
                                 stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
         (run / "run.log").write_text(result.stdout)
-        figures = re.findall(rf"^({name}_\w+) = (\S+)$", result.stdout, re.M)
-        if result.returncode != 0 or len(figures) != 2 or re.search(r"error|aborted", result.stdout, re.I):
-            print(f"{name}: the run failed, see {run}/run.log")
-            failed = True
-            continue
-        for figure, value in figures:
-            print(f"{figure} = {value}")
-    sys.exit(1 if failed else 0)
+        if result.returncode != 0 or failures(result.stdout):
+            raise RunError(f"{name}: the run failed, see {run}/run.log")
+        for figure, value in read_figures(result.stdout, [f"{name}_gain_max", f"{name}_margin_deg"]).items():
+            print(f"{figure} = {value:.6g}")
 
 
 if __name__ == "__main__":
-    main()
+    try:
+        main()
+    except RunError as error:
+        print(f"loops failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -66,7 +66,7 @@ def main():
 
     # gain and noise of the receive chain, and the IF shape
     chain = simulate("benches/noise.sp", folder / "noise",
-                     ["gain_conv_db", "gain_available_db", "out_noise_nv_rthz", "nf_db", "s11_db"])
+                     ["gain_conv_db", "gain_available_db", "out_noise_nv_rthz"])
     simulate("benches/ifamp.sp", folder / "ifamp", ["gain_db", "f_high_mhz"])
     response = IfResponse.read(folder / "ifamp" / "ifamp_response.txt", TARGET_IF_HZ)
     bandwidth = response.noise_bandwidth()
@@ -84,8 +84,6 @@ def main():
     say("conversion_gain_db", chain["gain_available_db"],
         "from the available power of the source to the IF output, at a 14 MHz IF")
     say("gain_conv_db", chain["gain_conv_db"], "from rf_in to the IF output, at a 14 MHz IF")
-    say("nf_db", chain["nf_db"])
-    say("s11_db", chain["s11_db"])
     say("if_hz", intermediate, "IF of the channel at the selected LO")
     say("if_shape_db", 20 * math.log10(shape), "IF response at that IF against 14 MHz")
     say("noise_density_nv_rthz", chain["out_noise_nv_rthz"], "IF output, image included, at 14 MHz")
@@ -119,8 +117,6 @@ def main():
     say("room", room, "W = A / (2 T_min)")
     say("gain_window_share", detection.share_of_room(gain_window, room),
         f"share of W that a {GAIN_WINDOW_DB:g} dB gain window takes, ln {gain_window:.3f} / ln W")
-    print(f"budget {corner}: A {row_level * 1e3:.1f} mV, sigma {sigma * 1e3:.2f} mV, N {samples:.2f}, "
-          f"T_min {noise_trip * 1e3:.1f} mV, A/2 {row_level / 2 * 1e3:.1f} mV, W {room:.3f}")
 
     trip = run.decision_trip()
     say("replica_trip_mv", run.replica_trip() * 1e3, "detected node crosses the replica")
