@@ -232,6 +232,9 @@ The CI run of 660e75c took 37.3 minutes and 220 CPU-minutes on 8 cores, and that
 | e8dc6bf | 39.7 | 246 | the front-end transient removed, with the input match read by the `noise` bench's AC run, and every configuration on cores of its own at normal priority |
 | 660e75c | 37.3 | 220 | the Python packages in `build/venv` |
 | bc1147c | 38.1 | 232 | every target that runs Python waits for `build/venv`; the same figures |
+| 78df2dd | 43.2 | not sampled | the LNA and mixer on bias loops of their own; failed `missed_marks_mismatch` |
+| 1b23cf1 | 67.7 | not complete | the mixer's loop four times wider; failed, the held-switch operating point of `noise` at slow_cold timed out |
+| 01a7d0a | 26.9 | 166 | the VCO rail cut for that operating point; green, with `wake` at 1,240 to 1,271 s a corner (62.8 CPU-minutes) and the model at 53.4 |
 
 Most of the drop comes from the machine rather than from the change. The three `wake` runs needed exactly the iterations of the run of 4f3bec3 but under half its CPU time. This machine runs the `wake` deck at tt in 30.4 CPU-minutes with at most three other runs beside it, against 42 to 51 on the machine of the earlier runs, and it loses about a fifth of each run's speed when every core is busy (eight copies of a 0.7 us piece of `wake` took 1.22 times the CPU of one alone, and fourteen copies no more), against about a third there. On a machine like that one this CI would need roughly twice the CPU-minutes. The change itself removed the `frontend` bench (16.7 CPU-minutes in the run of 4f3bec3) and every wait for a core, so that the crossed runs finish within the default time-out. The table gives the CPU time by bench in the run of 660e75c, from a sampler that read each process's time from /proc every 2 seconds.
 
