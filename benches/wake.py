@@ -3,7 +3,9 @@
 from measure import MeasureError, crossings, first, frequency, mean, report, value_at
 
 LO_TARGET_MHZ = 854.3
-COLUMNS = ("time", "enable", "ready", "mark", "comp_clk", "code3", "code2", "code1", "code0", "lo", "power")
+COMPARISONS = 8
+EXPECTED = [0, 1, 0, 1, 0, 1, 0, 1]
+COLUMNS = ("time", "envelope", "enable", "ready", "mark", "comp_clk", "code3", "code2", "code1", "code0", "lo", "power")
 
 
 def figures(wave, vdd):
@@ -19,14 +21,19 @@ def figures(wave, vdd):
 
     code = sum(int(value_at(time, wave[f"code{bit}"], time[-1]) > half) << bit for bit in range(4))
 
-    # each comparison is registered half a comparator period later, and mark is read 0.1 us after that
+    # mark is registered half a comparator period after each comparison and read 0.1 us later;
+    # comparisons 1 to 3 fall in the first pattern and 5 to 7 in the second
     comparisons = crossings(time, wave["comp_clk"], half)
-    comparisons = comparisons[comparisons > t_ready][:4]
-    if len(comparisons) < 4:
-        raise MeasureError(f"{len(comparisons)} comparisons after ready, four are needed")
+    comparisons = comparisons[comparisons > t_ready][:COMPARISONS]
+    if len(comparisons) < COMPARISONS:
+        raise MeasureError(f"{len(comparisons)} comparisons after ready, {COMPARISONS} are needed")
     marks = [int(value_at(time, wave["mark"], edge + 0.6e-6) > half) for edge in comparisons]
     quiet = (time >= t_ready) & (time < comparisons[1] + 0.45e-6)
-    detected = int(marks == [0, 1, 0, 1] and wave["mark"][quiet].max() < half)
+    rises = crossings(time, wave["envelope"], wave["envelope"].max() / 2)
+    if len(rises) != 4:
+        raise MeasureError(f"{len(rises)} marks in the input, four are needed")
+    phases = [(comparisons[1] - rises[0]) * 1e6, (comparisons[5] - rises[2]) * 1e6]
+    detected = int(marks == EXPECTED and wave["mark"][quiet].max() < half)
 
     return {
         "t_ready_us": (t_ready - t_enable) * 1e6,
@@ -35,6 +42,8 @@ def figures(wave, vdd):
         "code": code,
         "marks": int("".join(map(str, marks)), 2),
         "detected_101": detected,
+        "phase_first": phases[0],
+        "phase_second": phases[1],
         "listen_power_mw": mean(time, wave["power"], listen_start, listen_stop) * 1e3,
     }
 

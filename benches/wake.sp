@@ -1,8 +1,9 @@
-talwake wake: enable, calibrate and receive a 101 pattern at -50 dBm
+talwake wake: enable, calibrate and receive two 101 patterns at -50 dBm, compared 0.75 and 0.5 bit into their bits
 .include ../spice/talwake.spice
 
 .param t_enable = 0.2u
 .param t_pattern = 6.67u
+.param t_midbit = 10.92u
 .param rf_emf = 2m
 
 * supply and reference
@@ -13,9 +14,12 @@ xref_buffer ref_clk ref_source vdd 0 sg13g2_inv_1
 venable enable_source 0 pwl(0 0 {t_enable} 0 {t_enable + 1n} {vdd})
 renable enable_source enable 1k
 
-* ook input from 50 ohm through the board's coupling capacitor, bits of 1 us from t_pattern: mark, space, mark
+* ook input from 50 ohm through the board's coupling capacitor, bits of 1 us: mark, space, mark from
+* t_pattern, compared 0.75 bit into each bit, and again from t_midbit, compared at mid-bit
 venvelope envelope 0 pwl(0 0 {t_pattern} 0 {t_pattern + 5n} {rf_emf} {t_pattern + 1u} {rf_emf}
-+ {t_pattern + 1u + 5n} 0 {t_pattern + 2u} 0 {t_pattern + 2u + 5n} {rf_emf} {t_pattern + 3u} {rf_emf} {t_pattern + 3u + 5n} 0)
++ {t_pattern + 1u + 5n} 0 {t_pattern + 2u} 0 {t_pattern + 2u + 5n} {rf_emf} {t_pattern + 3u} {rf_emf} {t_pattern + 3u + 5n} 0
++ {t_midbit} 0 {t_midbit + 5n} {rf_emf} {t_midbit + 1u} {rf_emf}
++ {t_midbit + 1u + 5n} 0 {t_midbit + 2u} 0 {t_midbit + 2u + 5n} {rf_emf} {t_midbit + 3u} {rf_emf} {t_midbit + 3u + 5n} 0)
 brf rf_source 0 v = v(envelope) * sin(6.283185307 * 868.3e6 * time)
 rrf rf_source rf_coupled 50
 crf rf_coupled rf_in 100p
@@ -34,14 +38,14 @@ cmark mark 0 50f
 .ic v(xdut.decision)={vdd} v(xdut.xdetector.hold_n)=0
 
 .control
-save v(enable) v(ready) v(mark) v(xdut.comp_clk) v(code3) v(code2) v(code1) v(code0)
+save v(envelope) v(enable) v(ready) v(mark) v(xdut.comp_clk) v(code3) v(code2) v(code1) v(code0)
 + v(xdut.lo_p) v(xdut.lo_n) v(supply) i(vsupply)
-tran 100p 10.1u 0 25p
+tran 100p 14.1u 0 25p
 rusage all
 let lo = v(xdut.lo_p) - v(xdut.lo_n)
 let power = -v(supply) * i(vsupply)
 set wr_singlescale
 set wr_vecnames
-wrdata wake.txt v(enable) v(ready) v(mark) v(xdut.comp_clk) v(code3) v(code2) v(code1) v(code0) lo power
+wrdata wake.txt v(envelope) v(enable) v(ready) v(mark) v(xdut.comp_clk) v(code3) v(code2) v(code1) v(code0) lo power
 .endc
 .end

@@ -18,15 +18,19 @@ def step(time, at, rise=1e-9):
     return VDD * np.clip((time - at) / rise, 0.0, 1.0)
 
 
-def wave(lo_hz=856e6, marks=(0, 1, 0, 1), extra_mark=None, code=6, stop=10.1e-6):
+def wave(lo_hz=856e6, marks=(0, 1, 0, 1, 0, 1, 0, 1), extra_mark=None, code=6, stop=14.1e-6,
+         patterns=(6.6e-6, 10.85e-6)):
     time = np.arange(0.0, stop, 25e-12)
-    comparisons = [6.35e-6 + bit * 1e-6 for bit in range(4)]
+    comparisons = [6.35e-6 + bit * 1e-6 for bit in range(8)]
     comp_clk = sum(step(time, edge) - step(time, edge + 0.5e-6) for edge in comparisons)
     mark = sum(level * (step(time, edge + 0.5e-6) - step(time, edge + 1.5e-6)) for level, edge in zip(marks, comparisons))
     if extra_mark is not None:
         mark = mark + step(time, extra_mark) - step(time, extra_mark + 50e-9)
+    envelope = sum(step(time, start + offset, 5e-9) - step(time, start + offset + 1e-6, 5e-9)
+                   for start in patterns for offset in (0.0, 2e-6)) * 2e-3 / VDD
     data = {
         "time": time,
+        "envelope": envelope,
         "enable": step(time, 0.2e-6),
         "ready": step(time, 6.1e-6),
         "mark": mark,
@@ -46,6 +50,8 @@ def test_known_answer():
     assert found["lo_error_mhz"] == pytest.approx(1.7, abs=0.05)
     assert found["code"] == 6
     assert found["detected_101"] == 1
+    assert found["phase_first"] == pytest.approx(0.75, abs=5e-3)
+    assert found["phase_second"] == pytest.approx(0.5, abs=5e-3)
     assert found["listen_power_mw"] == pytest.approx(7.2, rel=1e-3)
 
 
@@ -60,9 +66,19 @@ def test_code_bits_keep_their_weight():
 
 
 def test_wrong_marks_are_not_detected():
-    assert wake.figures(wave(marks=(1, 0, 1, 0)), VDD)["detected_101"] == 0
-    assert wake.figures(wave(marks=(0, 1, 1, 1)), VDD)["detected_101"] == 0
-    assert wake.figures(wave(marks=(1, 1, 0, 1)), VDD)["detected_101"] == 0
+    assert wake.figures(wave(marks=(1, 0, 1, 0, 0, 1, 0, 1)), VDD)["detected_101"] == 0
+    assert wake.figures(wave(marks=(0, 1, 1, 1, 0, 1, 0, 1)), VDD)["detected_101"] == 0
+    assert wake.figures(wave(marks=(0, 1, 0, 1, 1, 1, 0, 1)), VDD)["detected_101"] == 0
+
+
+def test_mid_bit_pattern_read_as_marks_is_not_detected():
+    assert wake.figures(wave(marks=(0, 1, 0, 1, 0, 1, 1, 1)), VDD)["detected_101"] == 0
+    assert wake.figures(wave(marks=(0, 1, 0, 1, 0, 0, 0, 1)), VDD)["detected_101"] == 0
+
+
+def test_missing_second_pattern_fails():
+    with pytest.raises(measure.MeasureError):
+        wake.figures(wave(patterns=(6.6e-6,)), VDD)
 
 
 def test_mark_between_ready_and_pattern_is_not_detected():
@@ -72,7 +88,7 @@ def test_mark_between_ready_and_pattern_is_not_detected():
 
 def test_short_run_fails():
     with pytest.raises(measure.MeasureError):
-        wake.figures(wave(stop=9.5e-6), VDD)
+        wake.figures(wave(stop=13.5e-6), VDD)
 
 
 def test_garbled_file_fails(tmp_path):
