@@ -357,3 +357,109 @@ C {lab_pin.sym} -20 3900 0 0 {name=l265 lab=vbn}
 C {lab_pin.sym} 20 3930 0 1 {name=l266 lab=vss}
 C {lab_pin.sym} 20 3900 0 1 {name=l267 lab=vss}
 T {the receiver is strapped to threshold code 0001 (detector tail 2 units against 6 in the replica)} -400 4260 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 4500 0 0 {name=M34 w=16u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {strong-mark sense, half the width of m35 puts its trip 40 to 60 mv above the reference} -60 4560 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 4470 0 1 {name=l268 lab=strong_n}
+C {lab_pin.sym} -20 4500 0 0 {name=l269 lab=detected}
+C {lab_pin.sym} 20 4530 0 1 {name=l270 lab=strong_tail}
+C {lab_pin.sym} 20 4500 0 1 {name=l271 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 4500 0 0 {name=M35 w=32u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {strong-mark sense, reference side} 240 4560 0 0 0.2 0.2 {}
+C {lab_pin.sym} 320 4470 0 1 {name=l272 lab=strong_mirror}
+C {lab_pin.sym} 280 4500 0 0 {name=l273 lab=reference}
+C {lab_pin.sym} 320 4530 0 1 {name=l274 lab=strong_tail}
+C {lab_pin.sym} 320 4500 0 1 {name=l275 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 4500 0 0 {name=M36 w=2u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {one bias unit} 540 4560 0 0 0.2 0.2 {}
+C {lab_pin.sym} 620 4470 0 1 {name=l276 lab=strong_tail}
+C {lab_pin.sym} 580 4500 0 0 {name=l277 lab=vbn}
+C {lab_pin.sym} 620 4530 0 1 {name=l278 lab=vss}
+C {lab_pin.sym} 620 4500 0 1 {name=l279 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 4500 0 0 {name=M37 w=2u l=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {mirror load} 840 4560 0 0 0.2 0.2 {}
+C {lab_pin.sym} 920 4470 0 1 {name=l280 lab=vdd_det}
+C {lab_pin.sym} 880 4500 0 0 {name=l281 lab=strong_mirror}
+C {lab_pin.sym} 920 4530 0 1 {name=l282 lab=strong_mirror}
+C {lab_pin.sym} 920 4500 0 1 {name=l283 lab=vdd_det}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 4500 0 0 {name=M38 w=2u l=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {mirror load, matches m37} 1140 4560 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1220 4470 0 1 {name=l284 lab=vdd_det}
+C {lab_pin.sym} 1180 4500 0 0 {name=l285 lab=strong_mirror}
+C {lab_pin.sym} 1220 4530 0 1 {name=l286 lab=strong_n}
+C {lab_pin.sym} 1220 4500 0 1 {name=l287 lab=vdd_det}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 4500 0 0 {name=M39 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {inverter} 1440 4560 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1520 4470 0 1 {name=l288 lab=vdd_det}
+C {lab_pin.sym} 1480 4500 0 0 {name=l289 lab=strong_n}
+C {lab_pin.sym} 1520 4530 0 1 {name=l290 lab=strong}
+C {lab_pin.sym} 1520 4500 0 1 {name=l291 lab=vdd_det}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 4800 0 0 {name=M40 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {inverter} -60 4860 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 4770 0 1 {name=l292 lab=strong}
+C {lab_pin.sym} -20 4800 0 0 {name=l293 lab=strong_n}
+C {lab_pin.sym} 20 4830 0 1 {name=l294 lab=vss}
+C {lab_pin.sym} 20 4800 0 1 {name=l295 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 4800 0 0 {name=M41 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {release latch, set by a high decision on a strong mark} 240 4860 0 0 0.2 0.2 {}
+C {lab_pin.sym} 320 4770 0 1 {name=l296 lab=release_n}
+C {lab_pin.sym} 280 4800 0 0 {name=l297 lab=decision}
+C {lab_pin.sym} 320 4830 0 1 {name=l298 lab=release_set}
+C {lab_pin.sym} 320 4800 0 1 {name=l299 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 4800 0 0 {name=M42 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {release latch} 540 4860 0 0 0.2 0.2 {}
+C {lab_pin.sym} 620 4770 0 1 {name=l300 lab=release_set}
+C {lab_pin.sym} 580 4800 0 0 {name=l301 lab=strong}
+C {lab_pin.sym} 620 4830 0 1 {name=l302 lab=vss}
+C {lab_pin.sym} 620 4800 0 1 {name=l303 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 4800 0 0 {name=M43 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {release latch, holds until a low decision} 840 4860 0 0 0.2 0.2 {}
+C {lab_pin.sym} 920 4770 0 1 {name=l304 lab=release_set}
+C {lab_pin.sym} 880 4800 0 0 {name=l305 lab=release}
+C {lab_pin.sym} 920 4830 0 1 {name=l306 lab=vss}
+C {lab_pin.sym} 920 4800 0 1 {name=l307 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 4800 0 0 {name=M44 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {release latch, a low decision clears it} 1140 4860 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1220 4770 0 1 {name=l308 lab=vdd_det}
+C {lab_pin.sym} 1180 4800 0 0 {name=l309 lab=decision}
+C {lab_pin.sym} 1220 4830 0 1 {name=l310 lab=release_n}
+C {lab_pin.sym} 1220 4800 0 1 {name=l311 lab=vdd_det}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 4800 0 0 {name=M45 w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {release latch} 1440 4860 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1520 4770 0 1 {name=l312 lab=release_hold}
+C {lab_pin.sym} 1480 4800 0 0 {name=l313 lab=strong}
+C {lab_pin.sym} 1520 4830 0 1 {name=l314 lab=release_n}
+C {lab_pin.sym} 1520 4800 0 1 {name=l315 lab=vdd_det}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 5100 0 0 {name=M46 w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {release latch} -60 5160 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 5070 0 1 {name=l316 lab=vdd_det}
+C {lab_pin.sym} -20 5100 0 0 {name=l317 lab=release}
+C {lab_pin.sym} 20 5130 0 1 {name=l318 lab=release_hold}
+C {lab_pin.sym} 20 5100 0 1 {name=l319 lab=vdd_det}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 5100 0 0 {name=M47 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {inverter} 240 5160 0 0 0.2 0.2 {}
+C {lab_pin.sym} 320 5070 0 1 {name=l320 lab=vdd_det}
+C {lab_pin.sym} 280 5100 0 0 {name=l321 lab=release_n}
+C {lab_pin.sym} 320 5130 0 1 {name=l322 lab=release}
+C {lab_pin.sym} 320 5100 0 1 {name=l323 lab=vdd_det}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 5100 0 0 {name=M48 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {inverter} 540 5160 0 0 0.2 0.2 {}
+C {lab_pin.sym} 620 5070 0 1 {name=l324 lab=release}
+C {lab_pin.sym} 580 5100 0 0 {name=l325 lab=release_n}
+C {lab_pin.sym} 620 5130 0 1 {name=l326 lab=vss}
+C {lab_pin.sym} 620 5100 0 1 {name=l327 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 5100 0 0 {name=M49 w=6u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {bypass switch, on at 1.08 v with the peak near 0.6 v} 840 5160 0 0 0.2 0.2 {}
+C {lab_pin.sym} 920 5070 0 1 {name=l328 lab=bypass}
+C {lab_pin.sym} 880 5100 0 0 {name=l329 lab=release}
+C {lab_pin.sym} 920 5130 0 1 {name=l330 lab=peak}
+C {lab_pin.sym} 920 5100 0 1 {name=l331 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 5100 0 0 {name=M50 w=6u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {bypass switch, matches m49} 1140 5160 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1220 5070 0 1 {name=l332 lab=peak}
+C {lab_pin.sym} 1180 5100 0 0 {name=l333 lab=release_n}
+C {lab_pin.sym} 1220 5130 0 1 {name=l334 lab=bypass}
+C {lab_pin.sym} 1220 5100 0 1 {name=l335 lab=vdd_det}
+C {sg13g2_pr/rppd.sym} 1500 5100 0 0 {name=R6 w=1e-6 l=11.5u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {3 kohm, 6 ns with c4 while bypassed, still above the ripple of a -65 dbm mark} 1440 5160 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1500 5070 0 1 {name=l336 lab=bypass}
+C {lab_pin.sym} 1500 5130 0 1 {name=l337 lab=detected}
