@@ -53,9 +53,10 @@ xload_n load decision 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 xload_p load decision vdd_det vdd_det sg13_lv_pmos w=1u l=0.13u ng=1 m=1
 
 .ic v(decision)={vdd} v(xdetector.hold_n)=0
-* trapezoidal: gear stopped the fast_hot run at a comparator edge with a time step too small
-* at vdd_det, and at tt both methods give the same trip, transfer and mark
-.option method=trap reltol=1e-4
+* gear: with the detector's strong-mark bypass the trapezoidal run stopped at fast_hot on a
+* falling comparator edge with a time step too small at vdd_det, and at tt and slow_cold both
+* methods give the same trip, rise time constant and mark window
+.option method=gear reltol=1e-4
 
 .control
 set num_threads=1

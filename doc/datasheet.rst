@@ -120,7 +120,7 @@ Operating conditions
 Electrical characteristics
 --------------------------
 
-The figures are given over the three locked corners: tt (tt MOS, 27 C, 1.2 V), slow_cold (ss, -40 C, 1.08 V, passives and HBT wcs) and fast_hot (ff, 105 C, 1.32 V, passives and HBT bcs). The typical figure is that of tt, and each minimum and maximum names the corner that gave it. All figures were printed by ``signoff run`` in the CI run of commit 4f3bec3, except the model's, and the last column names the bench. The model's figures come from ``signoff sim signoff/talwake.toml model`` on the commit after it, whose detector run is integrated with the trapezoidal method, because that CI run's detector run stopped at fast_hot. A figure from the extracted core comes from a bench that holds the netlist extracted from the drawn VCO core, with the other blocks as schematics. Schematics are simulated with the kit's junction areas and estimated wire loads. Limits marked (project) are the project's own rows, and the others are the specification's.
+The figures are given over the three locked corners: tt (tt MOS, 27 C, 1.2 V), slow_cold (ss, -40 C, 1.08 V, passives and HBT wcs) and fast_hot (ff, 105 C, 1.32 V, passives and HBT bcs). The typical figure is that of tt, and each minimum and maximum names the corner that gave it. All figures were printed by ``signoff run`` in the CI run of commit 4f3bec3, except the model's, and the last column names the bench. The model's figures come from ``signoff sim signoff/talwake.toml model`` on the commit after it, whose detector run is integrated with the trapezoidal method, because that CI run's detector run stopped at fast_hot. A figure from the extracted core comes from a bench that holds the netlist extracted from the drawn VCO core, with the other blocks as schematics. Schematics are simulated with the kit's junction areas and estimated wire loads. Limits marked (project) are the project's own rows, and the others are the specification's. The two rows on 101 patterns at -50 dBm come from ``signoff sim`` runs of the ``wake`` and ``phases`` benches on commit e8b3779, which added the detector's bypass after strong marks, the second ``wake`` pattern and the ``phases`` bench.
 
 .. list-table::
    :header-rows: 1
@@ -182,7 +182,7 @@ The figures are given over the three locked corners: tt (tt MOS, 27 C, 1.2 V), s
      - at most 8
      - extracted core
      - ``array``
-   * - 101 pattern at -50 dBm detected after wake and calibration
+   * - Two 101 patterns at -50 dBm, compared 0.75 and 0.5 bit into their bits, detected after wake and calibration
      - yes
      - yes
      - yes
@@ -254,6 +254,14 @@ The figures are given over the three locked corners: tt (tt MOS, 27 C, 1.2 V), s
      - all read (project)
      - schematic
      - ``detector``
+   * - 101 patterns at -50 dBm read 1, 0, 1 with the comparisons 0.1, 0.3, 0.5, 0.7 and 0.9 bit into the bits
+     - 0.1 bit unmet (tt, slow_cold)
+     - 0.1 bit unmet
+     - yes (fast_hot)
+     -
+     - all read (project)
+     - schematic
+     - ``phases``
    * - Listen power
      - 3.14 (slow_cold)
      - 6.07
@@ -426,6 +434,8 @@ The threshold pins must be strapped to code 0001 (``threshold3`` to ``threshold1
      - 233 mV
      - the CI run of commit 4f3bec3 and the model's run after it
 
+After a high decision on a strong mark the detector bypasses its envelope filter until the next low decision, so that a space after a strong mark reads low early in the bit. A continuous comparator sets the bypass when the filtered envelope stands more than 40 to 60 mV above the replica at the comparator, which a -70 dBm mark does not reach, so every decision made from a low state sees the whole 0.16 us filter.
+
 The trips come from the ``detector`` bench on the schematic and the envelopes from the model. Over 10 mismatch samples at tt the decision trip has a standard deviation of 9.1 mV against the project's limit of 15 mV.
 
 Calibration
@@ -471,7 +481,7 @@ The comparator clock (``comp_clk``, internal) is ``ref_clk`` divided by 16 and i
 
 ``mark`` stays low until the first comparison that starts after ready. That comparison starts 3 cycles after ready, so the first decision appears on ``mark`` 11 reference cycles (0.69 us) after ready, and each later one 16 cycles after the one before. ``mark`` changes only on rising edges of ``ref_clk`` and can be sampled on any ``ref_clk`` edge between them.
 
-The comparator's phase is set by the release of reset and not by the incoming data, so each bit of a 1 Mb/s pattern is sampled at an arbitrary phase. The receiver does not search for a wake-up pattern, and the user's logic must decode ``mark``.
+The comparator's phase is set by the release of reset and not by the incoming data, so each bit of a 1 Mb/s pattern is sampled at an arbitrary phase. The receiver does not search for a wake-up pattern, and the user's logic must decode ``mark``. A 101 pattern at -50 dBm reads 1, 0, 1 with the comparisons 0.3 to 0.9 bit into the bits at every locked corner, and 0.5 and 0.75 bit were run on the whole receiver. With the comparisons 0.1 bit into the bits the space after a -50 dBm mark can read high (see Limitations).
 
 Application notes
 -----------------
@@ -539,6 +549,7 @@ The following are not covered or do not meet their rows:
 - The IF noise bandwidth is 31.9 MHz at tt and 39.4 MHz at fast_hot against the project's 28 MHz, and 36.4 to 36.5 MHz at the bcs crossings. Each IF pole follows an rppd resistor times a cap_cmim capacitor, which move together by about 1.5 times between the wcs and bcs corners. Three RC attempts and three designs that tune the edge from the reference clock did not close it. The rows stand unmet in ``signoff/pending``.
 - The conversion gain spans 66.6 to 68.7 dB at the locked corners and 65.9 dB (fast_hot_low) to 69.5 dB (fast_cold_wcs) at the crossed corners, against the project's window of 66.5 to 69.5 dB. The LNA and the mixer hold their gains as ratios of resistors, and the rest of the spread is the IF amplifier's, which follows the supply, temperature and its pairs' output conductance. The crossed row stands unmet in ``signoff/pending``.
 - At slow_hot and fast_hot_low (105 C, 1.08 V) the strapped code 0001 decides high with no input, so the receiver gives false marks there. The trip of the lowest codes is the difference of an offset that follows ``vdd_det`` and a current-ratio term that follows temperature, and at these two crossings it falls to zero. The row stands unmet in ``signoff/pending``. The model is run at the locked corners in CI, and ``make budget`` runs it without its LO chain run at the crossings, where its detector run decides high from the start at these two.
+- With the comparisons 0.1 bit into the bits, the space after a -50 dBm mark reads high at tt and slow_cold in the ``phases`` bench. 85 ns after a strong burst the IF output still carries a differential step of about 70 mV from its offset loop, which the detector takes for envelope. The row stands unmet in ``signoff/pending``. Phases between 0.1 and 0.3 bit were not run.
 - The whole-circuit ``wake`` bench was run at the three locked corners only. The crossed corners were run with the short block benches and the array rows, and mismatch with 10 samples of the detector, the divider and the model.
 - Apart from the controller routed by the flow, only the VCO core is drawn. The other blocks, the top level and the coil have no layout.
 - Inputs above -50 dBm, blocking and interferers were not simulated, nor were targets other than 214 or enable-low pulses shorter than 100 ns.

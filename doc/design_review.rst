@@ -1,7 +1,7 @@
 Design review
 =============
 
-Before design work the architecture was checked against concrete cases worked by hand, with headroom, range, start-up and run time at the worst corner. A later reading of the architecture and the specification added five cases, and a review of the first receiver, with short benches run at tt and at crossed corners, added nine more. A third review ran the whole receiver at the crossings, in mismatch and with supply and enable rising together, and added the last thirteen rows, of which the issue on the receive chain takes three and later issues the rest. Each fault is kept with the failing case, its severity, the fix, and the bench or test that covers it. The status is that of the design at the commit that holds this file.
+Before design work the architecture was checked against concrete cases worked by hand, with headroom, range, start-up and run time at the worst corner. A later reading of the architecture and the specification added five cases, and a review of the first receiver, with short benches run at tt and at crossed corners, added nine more. A third review ran the whole receiver at the crossings, in mismatch and with supply and enable rising together, and added the thirteen rows after them, of which the issue on the receive chain takes three and later issues the rest. The last row came from a whole-receiver run with the comparisons at mid-bit. Each fault is kept with the failing case, its severity, the fix, and the bench or test that covers it. The status is that of the design at the commit that holds this file.
 
 .. list-table::
    :header-rows: 1
@@ -177,6 +177,11 @@ Before design work the architecture was checked against concrete cases worked by
      - The rows that decide the array's ends at the crossings run at a 10 ps maximum step.
      - Those rows, and one run at 25, 10 and 5 ps recorded in a note.
      - Open, taken by the issue on the drawn divider.
+   * - A 101 pattern at -50 dBm read 1, 1, 1 with comparisons early in the bit.
+     - High
+     - Filter bypassed after a high decision on a strong mark.
+     - ``wake``, ``phases``
+     - Met, except 0.1 bit at tt and slow_cold (pending).
 
 Suggestions not taken
 ---------------------

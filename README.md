@@ -24,7 +24,7 @@ The receiver downconverts the channel to a 14 MHz IF with the LO at 854.3 MHz. I
 | `vco` | `xschem/vco.sch`, `layout/vco.tcl` | complementary cross-coupled LC VCO, 4-bit cap_cmim array and its drivers, fourteen fixed-bias varactors, drawn |
 | `divider` | `xschem/divider.sch` | CML divide-by-4 with CML to CMOS output |
 | `ifamp` | `xschem/ifamp.sch` | resistively loaded differential stages with DC-offset feedback |
-| `detector` | `xschem/detector.sch` | envelope detector with replica, threshold DAC, StrongARM comparator, SR latch |
+| `detector` | `xschem/detector.sch` | envelope detector with replica, threshold DAC, StrongARM comparator, SR latch, and a filter bypass after a high decision on a strong mark |
 | `bias` | `xschem/bias.sch` | self-biased constant-gm reference with start-up |
 | `power` | `xschem/power.sch` | sg13_hv PMOS headers, rail-good reset, output clamps |
 | `coil` | `spice/coil.spice` | lumped 10 nH coil with a Q of 10, outside the core |
@@ -54,7 +54,7 @@ Every figure below was printed by `signoff run` in the CI run of commit 660e75c 
 |---|---|---|---|---|---|---|
 | Enable to ready, whole circuit | at most 10 us (stretch 7 us) | 6.03 us | 6.09 us | 6.03 us | `wake` | extracted core |
 | LO after calibration, distance from 854.3 MHz | at most 12 MHz | 0.91 MHz (code 7) | 2.39 MHz (code 9) | 3.37 MHz (code 5) | `wake` | extracted core |
-| 101 pattern at -50 dBm detected after wake and calibration | detected | yes | yes | yes | `wake` | extracted core |
+| Two 101 patterns at -50 dBm, compared 0.75 and 0.5 bit into their bits, detected after wake and calibration | detected | yes | yes | yes | `wake` | extracted core |
 | Listen power | at most 8.6 mW at tt | 6.07 mW | 3.14 mW | 10.89 mW | `wake` | extracted core |
 | Lowest LO over the 16 codes, receiver's LO chain | at most 840 MHz | 813.5 MHz | 817.9 MHz | 811.1 MHz | `array` | extracted core |
 | Highest LO over the 16 codes, receiver's LO chain | at least 870 MHz | 896.3 MHz | 911.0 MHz | 883.7 MHz | `array` | extracted core |
@@ -81,6 +81,9 @@ Every figure below was printed by `signoff run` in the CI run of commit 660e75c 
 | Ready fall after enable falls, and recalibration after a 100 ns enable-low pulse | at most 20 ns, at least 5.5 us (own) | 0.65 ns, 5.94 us | 0.93 ns, 5.94 us | 0.46 ns, 6.00 us | `rewake` | schematic, controller |
 | Detector decisions 1, 0, 1 at code 0001 | all read (own) | yes | yes | yes | `detector` | schematic |
 | Detector decisions over 10 mismatch samples, and the spread of the decision trip | all read, sigma at most 15 mV (own) | all read, 9.1 mV | | | `detector` | schematic |
+| 101 patterns at -50 dBm through the IF amplifier and detector, compared 0.1, 0.3, 0.5, 0.7 and 0.9 bit into the bits | all read (own) | 0.1 bit unmet | 0.1 bit unmet | yes | `phases` | schematic |
+
+The two rows on 101 patterns at -50 dBm are from `signoff sim` runs of the `wake` and `phases` benches on commit e8b3779, which gave the detector its bypass after strong marks. The rest of the table predates that change and the second `wake` pattern.
 
 The flow's slack at each corner is 1.867 ns (slow) and 3.094 ns (fast) for setup and 0.213 ns (slow) and 0.060 ns (fast) for hold. The listen power limit holds at the typical corner only. At fast_hot the bias reference gives 1.6 times its typical unit current, and every block follows it. The `rewake` bench clocks the controller from a bench source in place of the divider and holds no VCO.
 
@@ -115,6 +118,20 @@ The detector compares a peak follower of the IF output against a replica whose o
 | fast_hot | 233 mV | 98 mV | 0.42 | 27.7 mV | 6.6 | 0.04 to 1.19 us |
 
 The envelope is the model's: the available power of the 50 ohm source, times the gain from that power to the IF output, times the IF response at the channel's IF. The trip is the comparator's, untrimmed, from the model's own detector run. At the hot crossings at 1.08 V (slow_hot and fast_hot_low) the trip of code 0001 falls to zero and the detector decides high with no input. That row of `signoff/crossed.toml` is pending, because the offset follows `vdd_det` while the followers' current ratio follows n Ut, and neither strap nor resistor fixes both ends.
+
+### Strong marks
+
+The comparator's phase to the data is set by the release of reset, so a space must read low however early in the bit its comparison falls. After a -50 dBm mark the IF amplifier limits and `detected` sits about 185 mV above its no-input level, against a trip of 7.5 to 22.5 mV, which R3 with C4 alone takes most of a bit to undo. A continuous comparator flags `detected` more than 40 to 60 mV above `reference`, and a latch set by that flag and a high decision bypasses R3 with a transmission gate and 3 kohm, so that C4 follows the peak node within about 6 ns until the next decision that reads low. In the model's detector runs of e8b3779, rerun with the latch's output saved, the -70 dBm mark and the 10-mark burst rise at most 30, 41 and 47 mV above `reference` at slow_cold, tt and fast_hot and never set the latch, so every decision made from a low state, which sets the missed and false marks, sees the whole 0.16 us filter, and the rectified ripple of a weak mark cannot reach a second decision. The marks of the sweep at -67 dBm and above set it. The flag's level of 40 to 60 mV is that of a DC sweep of the comparator alone at the locked corners' process and temperature.
+
+The `phases` bench drives the IF amplifier and detector from the mixer's output impedance with five 101 patterns at the IF of -50 dBm (12 mV differential peak at 14 MHz), compared 0.1 to 0.9 bit into their bits, and the `wake` bench sends a second 101 pattern compared 0.5 bit into its bits after the one compared 0.75 bit in. The table gives `detected` minus `reference` at the comparison inside each space, from their runs on e8b3779:
+
+| Corner | 0.1 bit | 0.3 bit | 0.5 bit | 0.7 bit | 0.9 bit | `wake`, both patterns |
+|---|---|---|---|---|---|---|
+| tt | +9.6 mV, reads 1, 1, 1 | -8.1 mV | -11.0 mV | -12.6 mV | -13.6 mV | detected, at 0.74 and 0.49 bit |
+| slow_cold | +11.1 mV, reads 1, 1, 1 | -12.9 mV | -14.7 mV | -15.9 mV | -16.8 mV | detected, at 0.81 and 0.56 bit |
+| fast_hot | -0.5 mV | -11.2 mV | -10.8 mV | -10.6 mV | -10.6 mV | detected, at 0.74 and 0.49 bit |
+
+At 0.1 bit the comparison falls 85 ns after the IF burst ends, when the IF output still carries a differential step of about 70 mV from its offset loop, which the follower pair takes for envelope. The row `detector_phases` stands in `signoff/pending` for that phase, with the designs tried in the note 'Strong marks read twice when the comparator samples early in the bit'.
 
 ### Receive chain
 
@@ -210,7 +227,7 @@ The `flow` bench takes `rtl/talwake_ctrl.sv` through the kit's stock OpenROAD fl
 
 ### Whole-circuit run
 
-The `wake` bench holds the whole receiver on transistors: 162 MOS and 14 varactors in the cells, of them 27 MOS in the extracted core, and one kit inverter that buffers the reference in the bench. Each run prints its cost with `rusage`.
+The `wake` bench holds the whole receiver on transistors: 192 MOS and 14 varactors in the cells on e8b3779, of them 27 MOS in the extracted core, and one kit inverter that buffers the reference in the bench. Each run prints its cost with `rusage`.
 
 | Corner | Accepted steps | Rejected steps | Newton iterations | Analysis time |
 |---|---|---|---|---|
@@ -218,7 +235,7 @@ The `wake` bench holds the whole receiver on transistors: 162 MOS and 14 varacto
 | slow_cold | 406,025 | 0 | 1,300,958 | 1,626 s |
 | fast_hot | 406,025 | 0 | 1,364,189 | 1,768 s |
 
-These are the CI run of 660e75c, with reltol 1e-3 (note 'Tolerance of the lo chain runs'). Every step is at the 25 ps maximum. The same deck at tt took 1,823 s on this machine with at most three other runs beside it. The CI runs of 4f3bec3 and e8dc6bf needed exactly the same steps and iterations, in 3,910 to 4,072 s and 1,883 to 1,955 s.
+These are the CI run of 660e75c, with reltol 1e-3 (note 'Tolerance of the lo chain runs'), when the run ended at 10.1 us after one pattern. Every step is at the 25 ps maximum. With the second pattern the run ends at 14.1 us, and its `signoff sim` runs on e8b3779 took 566,841 to 566,844 accepted steps and 1.85 to 1.90 million iterations, in 1,941 to 1,983 s with six runs of it and two model runs on the 8 cores. The same deck at tt took 1,823 s on this machine with at most three other runs beside it. The CI runs of 4f3bec3 and e8dc6bf needed exactly the same steps and iterations, in 3,910 to 4,072 s and 1,883 to 1,955 s.
 
 ### Cost of CI
 

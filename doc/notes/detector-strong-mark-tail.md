@@ -8,6 +8,8 @@ Once a comparison has decided high on a strong mark, the detector bypasses R3. A
 
 The bypass is gated by the strong flag because a fast path on every high decision lets the rectified ripple of a -70 dBm mark through. With the gate driven by the decision alone (2 um switch and 10 kohm), `detected` dipped 3 to 5 mV below `reference` within a -70 dBm mark at tt and fast_hot, so a second mark in a row could read low. A -70 dBm mark sits 20 to 28 mV above `reference` and never sets the flag, so every decision made from a low state, which sets the model's missed and false marks, still sees the full 0.16 us filter. The first sizes of the flag's pair (8 and 32 um) put its trip near 95 mV at tt, above a -65 dBm mark, and the pair was resized to 16 and 32 um.
 
+The model's detector run, integrated with the trapezoidal method, then stopped at fast_hot on a falling edge of the 4 MHz ramp clock with a time step too small at `vdd_det`, also with the rail's 20 pF of decoupling added and with the bypass switch or its latch taken out, and ran through once the strong-mark comparator was taken out. Gear integration runs it at every locked corner, and at tt and slow_cold it gives the same trips, rise time constant and -70 dBm mark window as the trapezoidal method, so the deck now uses gear.
+
 ## Phase 0.1, not closed
 
 At 0.1 bit the comparison falls 85 ns after the IF burst ends, and the IF output then still carries a differential step, about 70 mV at tt, that decays with the offset loop's 0.11 us. It is the charge that a burst cut at an arbitrary IF phase leaves on the input coupling capacitors, amplified once the stages leave limiting. The follower pair detects it as envelope (about 13 mV at `peak` at tt), and the trip at fast_hot is only 7.5 mV, so the space at 0.1 bit still read high at tt and slow_cold (9.6 and 11.1 mV above `reference`) and low at fast_hot by 0.5 mV.
