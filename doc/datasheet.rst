@@ -48,7 +48,7 @@ The pins are those of the ``talwake`` subcircuit in ``spice/talwake.spice``. Bus
      - CMOS, 0 to ``vdd``
    * - ``enable``
      - in
-     - High wakes, calibrates and listens. Low puts the receiver to sleep and resets the controller.
+     - High wakes, calibrates and listens. Low puts the receiver to sleep and resets the controller. ``vdd`` must be within 1.08 to 1.32 V and settled before ``enable`` rises. Calibration runs once, on the rising edge.
      - CMOS, 0 to ``vdd``
    * - ``target7`` ... ``target0``
      - in
@@ -359,7 +359,7 @@ The figures are given over the three locked corners: tt (tt MOS, 27 C, 1.2 V), s
      - model and extracted core
      - ``model``
 
-The noise figure is an estimate, because ngspice has no periodic noise analysis. It is the output noise from ``.noise`` with the mixer switches held at one phase, referred to the input by the conversion gain of a transient with the VCO as the LO. The ``rewake`` bench clocks the controller from a bench source and holds no VCO. The model's rates are those of an isolated mark between spaces, averaged over the comparator's phase to the data, with each decision credited to one mark only.
+The noise figure is an estimate, because ngspice has no periodic noise analysis. It adds the noise ahead of the transconductor's gate, from ``.noise`` at the signal and image frequencies, and the held-switch noise at the IF of the switches, the transconductor, the mixer loads and the IF amplifier, each referred to the input by the conversion gain of a transient with the VCO as the LO. The rest of the held-switch output noise at the IF, from the tail, the gate bias network, the bias loops, the bias cell and the LNA, is left out, because the switching mixer moves it away from the IF. The ``rewake`` bench clocks the controller from a bench source and holds no VCO. The model's rates are those of an isolated mark between spaces, averaged over the comparator's phase to the data, with each decision credited to one mark only.
 
 .. list-table::
    :header-rows: 1
@@ -407,7 +407,7 @@ The noise figure is an estimate, because ngspice has no periodic noise analysis.
 Threshold code
 --------------
 
-The threshold pins must be strapped to code 0001 (``threshold3`` to ``threshold1`` low, ``threshold0`` high). The model chose it, and it serves every locked corner and every mismatch sample, but at the hot crossings at 1.08 V it decides high with no input (see Limitations). No other code is characterised. The threshold current DAC adds to the detector's tail against a replica of the envelope detector, and a resistor from ``vdd_det`` into the replica adds a fixed offset, so the trip level follows the supply. The trip is the differential envelope at the IF output at which the detector crosses its replica, and the decision trip adds the comparator's offset.
+The threshold pins must be strapped to code 0001 (``threshold3`` to ``threshold1`` low, ``threshold0`` high). The model chose it for the locked corners. In two of the ten mismatch samples at tt it misses more than 1e-3 of the marks at -70 dBm, and at the hot crossings at 1.08 V it decides high with no input (see Limitations). No other code is characterised. The threshold current DAC adds to the detector's tail against a replica of the envelope detector, and a resistor from ``vdd_det`` into the replica adds a fixed offset, so the trip level follows the supply. The trip is the differential envelope at the IF output at which the detector crosses its replica, and the decision trip adds the comparator's offset.
 
 .. list-table::
    :header-rows: 1

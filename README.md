@@ -109,7 +109,7 @@ The same configuration holds the cases that fail at the crossings, and each stan
 
 ### Detection and the strapped threshold
 
-The detector compares a peak follower of the IF output against a replica whose offset is set by a resistor from `vdd_det` and by the threshold DAC. The receiver is strapped to code 0001, chosen with the model of errors and noise so that one code serves every locked corner and every mismatch sample. Code 0010, strapped before, tripped at 0.71 to 0.88 of the -70 dBm envelope, which left an isolated mark's response window shorter than a bit, and the model gave missed marks of 4.9e-2 to 0.16 at the locked corners. The codes below it were too far apart, so the detector's filter capacitors were doubled to 2 pF, which lengthens its memory and averages more of the envelope's noise, and its offset resistor went from 850 to 940 kohm. The note 'Strapped threshold outside the model's window' has the steps.
+The detector compares a peak follower of the IF output against a replica whose offset is set by a resistor from `vdd_det` and by the threshold DAC. The receiver is strapped to code 0001, chosen with the model of errors and noise so that one code serves every locked corner. In two of the ten mismatch samples at tt it misses more than 1e-3 of the marks at -70 dBm. Code 0010, strapped before, tripped at 0.71 to 0.88 of the -70 dBm envelope, which left an isolated mark's response window shorter than a bit, and the model gave missed marks of 4.9e-2 to 0.16 at the locked corners. The codes below it were too far apart, so the detector's filter capacitors were doubled to 2 pF, which lengthens its memory and averages more of the envelope's noise, and its offset resistor went from 850 to 940 kohm. The note 'Strapped threshold outside the model's window' has the steps.
 
 | Corner | Envelope at -70 dBm | Decision trip | Trip over envelope | Noise sigma | Averaged samples | Window of a -70 dBm mark |
 |---|---|---|---|---|---|---|
