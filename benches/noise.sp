@@ -41,6 +41,10 @@ vthreshold1 threshold1 0 0
 vthreshold0 threshold0 0 {vdd}
 rclock comp_clk 0 100
 rreset rst_n 0 1k
+* with the decision low the bypass switch is open (release_n high), the one solution;
+* without this guess newton and gmin stepping missed it at slow_cold and the slow
+* transient operating point ran past the bench's time limit
+.nodeset v(xdet.release)=0 v(xdet.release_n)={vdd}
 
 * lo from the lo chain at code 0111
 xlochain vdd_vco vdd_div 0 code3 code2 code1 code0 vbn lo_p lo_n lo_div4 lochain
