@@ -1,7 +1,9 @@
 talwake receiver noise figure estimate, conversion gain and input match
 * The receiver is a clocked circuit and ngspice has no periodic noise analysis,
-* so nf_db is an estimate: .noise with the mixer switches held at one phase,
-* referred to the input by conversion gains taken from a transient.
+* so nf_db is an estimate: the noise ahead of the transconductor's gate from .noise
+* at the signal and the image, and the noise at the IF of the switches, the
+* transconductor, the mixer loads and the ifamp from .noise with the switches held
+* at one phase, referred to the input by conversion gains taken from a transient.
 .include ../spice/lochain.spice
 .option method=trap reltol=1e-4
 .param frf=868.3meg fimg=841.3meg arf=63.2u

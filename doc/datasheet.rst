@@ -120,7 +120,7 @@ Operating conditions
 Electrical characteristics
 --------------------------
 
-The figures are given over the three locked corners: tt (tt MOS, 27 C, 1.2 V), slow_cold (ss, -40 C, 1.08 V, passives and HBT wcs) and fast_hot (ff, 105 C, 1.32 V, passives and HBT bcs). The typical figure is that of tt, and each minimum and maximum names the corner that gave it. All figures were printed by ``signoff run`` in the CI run of commit 4f3bec3, except the model's, and the last column names the bench. The model's figures come from ``signoff sim signoff/talwake.toml model`` on the commit after it, whose detector run is integrated with the trapezoidal method, because that CI run's detector run stopped at fast_hot. A figure from the extracted core comes from a bench that holds the netlist extracted from the drawn VCO core, with the other blocks as schematics. Schematics are simulated with the kit's junction areas and estimated wire loads. Limits marked (project) are the project's own rows, and the others are the specification's. The two rows on 101 patterns at -50 dBm come from ``signoff sim`` runs of the ``wake`` and ``phases`` benches on commit e8b3779, which added the detector's bypass after strong marks, the second ``wake`` pattern and the ``phases`` bench.
+The figures are given over the three locked corners: tt (tt MOS, 27 C, 1.2 V), slow_cold (ss, -40 C, 1.08 V, passives and HBT wcs) and fast_hot (ff, 105 C, 1.32 V, passives and HBT bcs). The typical figure is that of tt, and each minimum and maximum names the corner that gave it. All figures were printed by ``signoff run`` in the CI run of commit 4f3bec3, except the model's, and the last column names the bench. The model's figures come from ``signoff sim signoff/talwake.toml model`` on the commit after it, whose detector run is integrated with the trapezoidal method, because that CI run's detector run stopped at fast_hot. A figure from the extracted core comes from a bench that holds the netlist extracted from the drawn VCO core, with the other blocks as schematics. Schematics are simulated with the kit's junction areas and estimated wire loads. Limits marked (project) are the project's own rows, and the others are the specification's. The two rows on 101 patterns at -50 dBm come from ``signoff sim`` runs of the ``wake`` and ``phases`` benches on commit e8b3779, which added the detector's bypass after strong marks, the second ``wake`` pattern and the ``phases`` bench. The two rows on mismatch samples come from the CI run of commit 60d4ce6.
 
 .. list-table::
    :header-rows: 1
@@ -321,7 +321,7 @@ The figures are given over the three locked corners: tt (tt MOS, 27 C, 1.2 V), s
    * - Missed marks at -70 dBm, worst of 10 mismatch samples
      -
      -
-     - 2.4e-6 (sample 8)
+     - 1.1e-2 (sample 8, unmet); 2.9e-3 (sample 9, unmet)
      -
      - at most 1e-3
      - model
@@ -329,7 +329,7 @@ The figures are given over the three locked corners: tt (tt MOS, 27 C, 1.2 V), s
    * - False marks per ms, worst of 10 mismatch samples
      -
      -
-     - 8.8e-24 (sample 4)
+     - 1.0e-31 (sample 4)
      - 1/ms
      - at most 1e-3
      - model
@@ -359,7 +359,7 @@ The figures are given over the three locked corners: tt (tt MOS, 27 C, 1.2 V), s
      - model and extracted core
      - ``model``
 
-The noise figure is an estimate, because ngspice has no periodic noise analysis. It adds the noise ahead of the transconductor's gate, from ``.noise`` at the signal and image frequencies, and the held-switch noise at the IF of the switches, the transconductor, the mixer loads and the IF amplifier, each referred to the input by the conversion gain of a transient with the VCO as the LO. The rest of the held-switch output noise at the IF, from the tail, the gate bias network, the bias loops, the bias cell and the LNA, is left out, because the switching mixer moves it away from the IF. The ``rewake`` bench clocks the controller from a bench source and holds no VCO. The model's rates are those of an isolated mark between spaces, averaged over the comparator's phase to the data, with each decision credited to one mark only.
+The noise figure is an estimate, because ngspice has no periodic noise analysis. It adds the noise ahead of the transconductor's gate, from ``.noise`` at the signal and image frequencies, and the held-switch noise at the IF of the switches, the transconductor, the mixer loads and the IF amplifier, each referred to the input by the conversion gain of a transient with the VCO as the LO. The rest of the held-switch output noise at the IF, from the tail, the gate bias network, the bias loops, the bias cell and the LNA, is left out, because the switching mixer moves it away from the IF. The ``noise`` bench prints the share of the held-switch output noise at the IF that it counts as ``held_back_fraction``, 0.0180 at tt, 0.0246 at slow_cold and 0.0135 at fast_hot in the CI run of commit 60d4ce6, so 97.5 to 98.6 % of it is left out. The ``rewake`` bench clocks the controller from a bench source and holds no VCO. The model's rates are those of an isolated mark between spaces, averaged over the comparator's phase to the data, with each decision credited to one mark only.
 
 .. list-table::
    :header-rows: 1
@@ -550,6 +550,7 @@ The following are not covered or do not meet their rows:
 - The conversion gain spans 66.6 to 68.7 dB at the locked corners and 65.9 dB (fast_hot_low) to 69.5 dB (fast_cold_wcs) at the crossed corners, against the project's window of 66.5 to 69.5 dB. The LNA and the mixer hold their gains as ratios of resistors, and the rest of the spread is the IF amplifier's, which follows the supply, temperature and its pairs' output conductance. The crossed row stands unmet in ``signoff/pending``.
 - At slow_hot and fast_hot_low (105 C, 1.08 V) the strapped code 0001 decides high with no input, so the receiver gives false marks there. The trip of the lowest codes is the difference of an offset that follows ``vdd_det`` and a current-ratio term that follows temperature, and at these two crossings it falls to zero. The row stands unmet in ``signoff/pending``. The model is run at the locked corners in CI, and ``make budget`` runs it without its LO chain run at the crossings, where its detector run decides high from the start at these two.
 - With the comparisons 0.1 bit into the bits, the space after a -50 dBm mark reads high at tt and slow_cold in the ``phases`` bench. 85 ns after a strong burst the IF output still carries a differential step of about 70 mV from its offset loop, which the detector takes for envelope. The row stands unmet in ``signoff/pending``. Phases between 0.1 and 0.3 bit were not run.
+- Missed marks at -70 dBm exceed 1e-3 in two of the ten mismatch samples at tt, 1.1e-2 in sample 8 and 2.9e-3 in sample 9 (CI run of commit 60d4ce6). Those samples' conversion gain is 67.3 and 66.9 dB, 1.0 and 1.4 dB under the nominal 68.3 dB, and the strapped trip sits at 0.66 and 0.65 of their envelopes at a 24.7 MHz IF (142 mV against 215 mV, and 136 mV against 209 mV). The receive chain's gain lies in the middle of its window, and the mixer's bias loop adds its mismatch. The row stands unmet in ``signoff/pending``.
 - The whole-circuit ``wake`` bench was run at the three locked corners only. The crossed corners were run with the short block benches and the array rows, and mismatch with 10 samples of the detector, the divider and the model.
 - Apart from the controller routed by the flow, only the VCO core is drawn. The other blocks, the top level and the coil have no layout.
 - Inputs above -50 dBm, blocking and interferers were not simulated, nor were targets other than 214 or enable-low pulses shorter than 100 ns.

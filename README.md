@@ -64,7 +64,7 @@ Every figure below was printed by `signoff run` in the CI run of commit 660e75c 
 | Sleep current | at most 2 uA at fast_hot | | | 0.31 uA | `sleep` | extracted core |
 | Missed marks at -70 dBm and 1 Mb/s | at most 1e-3 | 6.7e-33 | 1.8e-6 | 2.0e-17 | `model` | model |
 | False marks per ms of noise | at most 1e-3 | 2.7e-37 | 1.3e-105 | 3.3e-9 | `model` | model |
-| Missed and false marks, worst of 10 mismatch samples at tt | at most 1e-3 | 2.4e-6 and 8.8e-24 | | | `model` | model |
+| Missed and false marks, worst of 10 mismatch samples at tt | at most 1e-3 | missed 1.1e-2 (sample 8) and 2.9e-3 (sample 9), unmet; false 1.0e-31 (sample 4) | | | `model` | model |
 | 10-mark burst at -70 dBm detected | detected | yes | yes | yes | `model` | model |
 | Model's LO at the code that the LO chain selects, against that chain | at most 3 MHz | 0.006 MHz (code 7) | 0.005 MHz (code 9) | 0.001 MHz (code 5) | `model` | model and extracted core |
 | Sensitivity (stretch) | at most -75 dBm | -74.7 dBm, unmet | -71.6 dBm, unmet | -74.2 dBm, unmet | `model` | model |
@@ -83,7 +83,7 @@ Every figure below was printed by `signoff run` in the CI run of commit 660e75c 
 | Detector decisions over 10 mismatch samples, and the spread of the decision trip | all read, sigma at most 15 mV (own) | all read, 9.1 mV | | | `detector` | schematic |
 | 101 patterns at -50 dBm through the IF amplifier and detector, compared 0.1, 0.3, 0.5, 0.7 and 0.9 bit into the bits | all read (own) | 0.1 bit unmet | 0.1 bit unmet | yes | `phases` | schematic |
 
-The two rows on 101 patterns at -50 dBm are from `signoff sim` runs of the `wake` and `phases` benches on commit e8b3779, which gave the detector its bypass after strong marks. The rest of the table predates that change and the second `wake` pattern.
+The two rows on 101 patterns at -50 dBm are from `signoff sim` runs of the `wake` and `phases` benches on commit e8b3779, which gave the detector its bypass after strong marks. The row on mismatch samples is from the CI run of 60d4ce6. The rest of the table predates those changes and the second `wake` pattern.
 
 The flow's slack at each corner is 1.867 ns (slow) and 3.094 ns (fast) for setup and 0.213 ns (slow) and 0.060 ns (fast) for hold. The listen power limit holds at the typical corner only. At fast_hot the bias reference gives 1.6 times its typical unit current, and every block follows it. The `rewake` bench clocks the controller from a bench source in place of the divider and holds no VCO.
 
@@ -217,7 +217,7 @@ The per-code LO of each corner is in the `array` row above and in the curve of t
 
 ### Mismatch
 
-Three rows of the project's own and the model's two mismatch rows run ten fixed-seed samples each. At tt, with the comparator, followers, replica and threshold DAC mismatched as separate instances, the detector read 1, 0, 1 in every sample. Its trip against the replica was 121 to 133 mV, and the decision trip, with the comparator's offset, 116 to 146 mV with a standard deviation of 9.1 mV. In the model's samples the gain from available power spread from 68.2 to 70.3 dB and the decision trip from 111 to 142 mV. The worst sample (8) had 69.0 dB of gain and a 142 mV trip, 0.59 of its 242 mV envelope at a 24.7 MHz IF, and missed 2.4e-6 of its marks. At slow_cold, where the LO swing is lowest, the divider gave a quarter of the LO at codes 0 and 15 in every sample.
+Three rows of the project's own and the model's two mismatch rows run ten fixed-seed samples each, and the figures here are from the CI run of 60d4ce6. At tt, with the comparator, followers, replica and threshold DAC mismatched as separate instances, the detector read 1, 0, 1 in every sample. Its trip against the replica was 126 to 133 mV, and the decision trip, with the comparator's offset, 116 to 146 mV with a standard deviation of 9.1 mV. In the model's samples the gain from available power spread from 67.3 to 69.3 dB and the decision trip from 111 to 142 mV. Samples 8 and 9 missed 1.1e-2 and 2.9e-3 of their marks, against 1e-3, because their trips of 142 and 136 mV sit at 0.66 and 0.65 of their 215 and 209 mV envelopes at a 24.7 MHz IF. The row stands unmet in `signoff/pending`. At slow_cold, where the LO swing is lowest, the divider gave a quarter of the LO at codes 0 and 15 in every sample.
 
 ### Controller bench and flow
 
@@ -252,6 +252,9 @@ The CI run of 660e75c took 37.3 minutes and 220 CPU-minutes on 8 cores, and that
 | 78df2dd | 43.2 | not sampled | the LNA and mixer on bias loops of their own; failed `missed_marks_mismatch` |
 | 1b23cf1 | 67.7 | not complete | the mixer's loop four times wider; failed, the held-switch operating point of `noise` at slow_cold timed out |
 | 01a7d0a | 26.9 | 166 | the VCO rail cut for that operating point; green, with `wake` at 1,240 to 1,271 s a corner (62.8 CPU-minutes) and the model at 53.4 |
+| ca54bb8 | 42.2 | 270 | the detector's strong-mark bypass, a second `wake` pattern (its run to 14.1 us) and the `phases` bench; green, with `noise` at slow_cold reaching its operating points only by ngspice's transient operating point |
+| bf58da4 | stopped at 53 | not sampled | documents only; failed, the first operating point of `noise` at slow_cold ran to the bench's 30-minute limit (note 'Operating point of the noise bench at slow_cold after the strong-mark bypass') |
+| 60d4ce6 | 48.3 | 253 | a nodeset for the detector's release latch in `noise`; green, with `wake` at 2,378 to 2,447 s a corner |
 
 Most of the drop comes from the machine rather than from the change. The three `wake` runs needed exactly the iterations of the run of 4f3bec3 but under half its CPU time. This machine runs the `wake` deck at tt in 30.4 CPU-minutes with at most three other runs beside it, against 42 to 51 on the machine of the earlier runs, and it loses about a fifth of each run's speed when every core is busy (eight copies of a 0.7 us piece of `wake` took 1.22 times the CPU of one alone, and fourteen copies no more), against about a third there. On a machine like that one this CI would need roughly twice the CPU-minutes. The change itself removed the `frontend` bench (16.7 CPU-minutes in the run of 4f3bec3) and every wait for a core, so that the crossed runs finish within the default time-out. The table gives the CPU time by bench in the run of 660e75c, from a sampler that read each process's time from /proc every 2 seconds.
 
